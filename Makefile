@@ -1,0 +1,81 @@
+# Euplo build and verification
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD      := build
+LEAVES     := euplo_stage euplo_norm euplo_dac euplo_cmp euplo_calsw euplo_bias
+CORNER     ?= ss_cold
+T          ?=
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF    ?= signoff
+
+LEAF_NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
+
+.PHONY: all netlists cosim typ corners cal-sim test tcltest signoff pending clean
+
+all: netlists cosim
+
+# netlist each leaf schematic as a subcircuit
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(BUILD)/xschem-home/.xschem
+	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# the core is the SPICE level above two log stages
+$(BUILD)/xschem/euplo_core.spice: netlist/euplo_core.spice $(BUILD)/xschem/euplo_stage.spice
+	cat $^ > $@
+
+netlists: $(LEAF_NETLISTS) $(BUILD)/xschem/euplo_core.spice
+
+# compile the calibration logic for d_cosim
+cosim: $(BUILD)/cosim/euplo_cal.vvp
+
+$(BUILD)/cosim/euplo_cal.vvp: rtl/euplo_cal_cosim.sv rtl/euplo_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# whole channel at 27 C, typical
+typ: netlists cosim
+	@for bench in transfer intercept conformity settling idd; do \
+	  echo "== $$bench (tt, schematic)"; \
+	  $(SIGNOFF) sim signoff/euplo.toml $$bench --corner tt || exit 1; \
+	done
+
+# every bench at the three corners, then conformity and transfer over 30 fixed-seed draws
+corners: netlists cosim
+	@mkdir -p runs
+	@stamp=$$(date -u +%Y%m%dT%H%MZ); log=runs/corners-$$stamp.txt; \
+	for bench in intercept conformity slope_tc cal transfer settling idd startup; do \
+	  for corner in tt ss_cold ff_hot; do \
+	    echo "== $(SIGNOFF) sim signoff/euplo.toml $$bench --corner $$corner" | tee -a $$log; \
+	    $(SIGNOFF) sim signoff/euplo.toml $$bench --corner $$corner 2>&1 | tee -a $$log; \
+	  done; \
+	done; \
+	for bench in conformity transfer; do \
+	  echo "== $(SIGNOFF) sim signoff/euplo.toml $$bench --samples 30" | tee -a $$log; \
+	  $(SIGNOFF) sim signoff/euplo.toml $$bench --samples 30 2>&1 | tee -a $$log; \
+	done; \
+	echo "recorded in $$log"
+
+# power-up sequence with the logic in d_cosim: make cal-sim CORNER=ss T=70
+cal-sim: netlists cosim
+	@corner=$$(case "$(CORNER)" in tt) echo tt;; ss|ss_cold) echo ss_cold;; ff|ff_hot) echo ff_hot;; \
+	  *) echo "unknown CORNER $(CORNER): tt, ss or ff" >&2; exit 1;; esac) || exit 1; \
+	at=$${T:+--at temp=$(T)}; \
+	$(SIGNOFF) sim signoff/euplo.toml calsim --corner $$corner $$at
+
+# the logic's own check, the measurement tests, then sign-off on every configuration
+tcltest:
+	tclsh tests/all.tcl
+
+test: netlists cosim tcltest
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,402 @@
+# Euplo channel benches
+#
+# One command bench for each figure that needs the trim search or more than one run:
+#   tclsh benches/channel.tcl intercept|conformity|slope_tc|cal|transfer|idd|startup
+# It writes its decks into $SIGNOFF_DIR around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs ngspice,
+# hands the written tables to measure/, and prints figures as "name = number".
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root measure law.tcl]
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "channel: $name is not set"
+        exit 2
+    }
+    return $::env($name)
+}
+
+set mode [lindex $argv 0]
+set header [need SIGNOFF_HEADER]
+set netlist [need SIGNOFF_NETLIST]
+set dir [need SIGNOFF_DIR]
+set vdd [need SIGNOFF_VDD]
+
+# Start a deck: models, cells, the analog top and the fixture
+proc deck_start {title {skew 0}} {
+    global header netlist root
+    set top ".include $root/netlist/euplo_afe.spice"
+    if {$skew != 0} {
+        # move the correct trim code by skew LSB: a known current into the Ib2 node of a copy of the top
+        set in [open $root/netlist/euplo_afe.spice]
+        set top [read $in]
+        close $in
+        set amps [expr {$skew * 62.5e-12}]
+        if {![regsub {(?n)^\.ends} $top "iskew vdd ib2 dc $amps\n.ends" top]} {
+            puts stderr "channel: no .ends in netlist/euplo_afe.spice"
+            exit 1
+        }
+    }
+    return [join [list "* $title" ".include $header" ".include $netlist" $top \
+        ".include $root/benches/fixture.inc" ""] \n]
+}
+
+# Skew of the correct trim code in LSB, from the row's conditions (cal bench only)
+set skew 0
+if {[info exists env(SIGNOFF_SKEW)] && $env(SIGNOFF_SKEW) ne ""} {
+    set skew $env(SIGNOFF_SKEW)
+}
+
+# Run one deck and return its log; any ngspice error stops the bench
+proc simulate {name text {stop 1}} {
+    global dir
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set out [open $deck w]
+    puts $out $text
+    puts $out ".end"
+    close $out
+    puts stderr "channel: running $name"
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        puts stderr "channel: ngspice failed on $name: [lindex [split $message \n] 0]"
+        if {!$stop} {
+            return ""
+        }
+        exit 1
+    }
+    set in [open $log]
+    set text [read $in]
+    close $in
+    foreach pattern {{(?m)^Error} {(?m)^ERROR} {simulation\(s\) aborted} {(?m)^doAnalyses: }} {
+        if {[regexp $pattern $text]} {
+            regexp -line "$pattern.*" $text line
+            puts stderr "channel: $name: $line"
+            if {!$stop} {
+                return ""
+            }
+            exit 1
+        }
+    }
+    return $text
+}
+
+# Read "name = number" from a log; a missing value stops the bench
+proc value {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> number] || ![string is double -strict $number]} {
+        puts stderr "channel: no value of $name in the log"
+        exit 1
+    }
+    return $number
+}
+
+# Run a measure script and relay its figures, with a prefix where two runs print the same names
+proc measure {script args} {
+    global root
+    if {[catch {exec tclsh [file join $root measure $script] {*}$args 2>@stderr} output]} {
+        puts stderr "channel: measure/$script failed"
+        exit 1
+    }
+    return $output
+}
+
+# Supply, enable at a given time, and the logic in d_cosim
+proc logic_lines {enable} {
+    global root
+    set lines "vsup vdd 0 {vdd}\nven en 0 pwl(0 0 $enable 0 [expr {[string trimright $enable u] + 0.1}]u {vdd})\n"
+    append lines [string map [list \$ROOT $root] [read [set in [open $root/benches/cosim.inc]]]]
+    close $in
+    return $lines
+}
+
+# The code that the logic drives, read from the d lines
+proc code_of {log} {
+    global vdd
+    set code 0
+    foreach bit {0 1 2 3 4 5} {
+        if {[value $log d$bit] > $vdd / 2} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+# Write a copy of the cells with one device's gate cut off from its node: 1 GH keeps the DC path,
+# 1 F brings the AC test signal, and a dummy of the device (drain and source tied) loads the node
+proc break_loop {cells cell device file} {
+    set text [string map [list "\n+" " "] $cells]
+    set out {}
+    set inside 0
+    set node ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            if {$node eq ""} {
+                puts stderr "channel: no device $device in $cell"
+                exit 1
+            }
+            lappend out "Lbreak $node ${node}_x 1e9" "Cbreak ${node}_x ${node}_ac 1" "Vbreak ${node}_ac 0 dc 0 ac 1"
+            set inside 0
+        } elseif {$inside && [regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(\s.*)$} $line -> name drain gate source rest]
+                  && [string equal -nocase $name $device]} {
+            set node $gate
+            lappend out "$name $drain ${gate}_x $source$rest"
+            set line "${name}dummy $source $gate $source$rest"
+        }
+        lappend out $line
+    }
+    set handle [open $file w]
+    puts $handle [join $out \n]
+    close $handle
+    return $node
+}
+
+# Control lines of the trim search: the SAR of the logic, run as DC operating points with cal = 1
+proc search_lines {{after_reset ""}} {
+    return [string map [list AFTER $after_reset] {
+set code = 0
+set bit = 32
+alterparam calon = 1
+alterparam cmpon = 1
+repeat 6
+  let trial = $code + $bit
+  set trial = "$&trial"
+  alterparam code = $trial
+  reset
+  AFTER
+  op
+  let decision = v(cmp)
+  let half = v(vdd)/2
+  if decision > half
+    set code = $trial
+  end
+  let next = $bit/2
+  set bit = "$&next"
+end
+echo "code = $code"
+}]
+}
+
+# Control lines of one law sweep, 10 nA to 10 uA at 10 points a decade, at the current code
+proc sweep_lines {file {after_reset ""}} {
+    return "
+alterparam calon = 0
+alterparam cmpon = 0
+reset
+$after_reset
+dc vsw 0 30 1
+wrdata $file i(vpdm) i(vadc)
+"
+}
+
+# Photodiode for the DC benches: 10 nA * 10^(v(sw)/10)
+set sweep_source {
+vsup vdd 0 {vdd}
+vsw sw 0 0
+bpd ph pd i = 1e-8 * pow(10, v(sw) / 10)
+.include ROOT/benches/static.inc
+}
+set sweep_source [string map [list ROOT $root] $sweep_source]
+
+set control_start ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit"
+
+switch -- $mode {
+    intercept {
+        # precalibration sweep at code 32, then the search and the sweep at its code
+        set text [deck_start "Euplo intercept"]
+        append text $sweep_source
+        append text "$control_start\nalterparam code = 32\n[sweep_lines $dir/precal.dat]"
+        append text [search_lines]
+        append text "alterparam code = \$code\n[sweep_lines $dir/final.dat]\n.endc"
+        set log [simulate intercept $text]
+        set code [value $log code]
+        set ib2 [expr {3e-9 + $code * 62.5e-12}]
+        set lsb_db [expr {10 * log10(($ib2 + 62.5e-12) / $ib2)}]
+        set precal [measure intercept.tcl $dir/precal.dat 1 2]
+        set final [measure intercept.tcl $dir/final.dat 1 2]
+        regexp -line {^err_db = (\S+)} $precal -> precal_db
+        regexp -line {^residual_db = (\S+)} $final -> residual_db
+        puts "code = [expr {int($code)}]"
+        puts "precal_db = $precal_db"
+        puts $final
+        puts "residual_lsb = [expr {$residual_db / $lsb_db}]"
+    }
+    conformity {
+        set text [deck_start "Euplo conformity"]
+        append text $sweep_source
+        append text "$control_start\n[search_lines]"
+        append text "alterparam code = \$code\n[sweep_lines $dir/final.dat]\n.endc"
+        set log [simulate conformity $text]
+        puts "code = [expr {int([value $log code])}]"
+        puts [measure conformity.tcl $dir/final.dat 1 2]
+    }
+    slope_tc {
+        # trim at 27 C, then hold the code at 0 and 70 C
+        set text [deck_start "Euplo slope drift"]
+        append text $sweep_source
+        append text "$control_start\n[search_lines {option temp = 27}]"
+        append text "alterparam code = \$code\n[sweep_lines $dir/t27.dat {option temp = 27}]"
+        foreach temp {0 70} {
+            append text "alterparam calon = 0\nalterparam cmpon = 0\nreset\noption temp = $temp\ndc vsw 0 30 1\nwrdata $dir/t$temp.dat i(vpdm) i(vadc)\n"
+        }
+        append text ".endc"
+        set log [simulate slope_tc $text]
+        puts "code = [expr {int([value $log code])}]"
+        puts [measure slope_tc.tcl $dir/t27.dat $dir/t0.dat $dir/t70.dat 1 2]
+    }
+    cal {
+        # the SAR's code against the DC search's, then the logic's own run from en
+        set text [deck_start "Euplo trim search" $skew]
+        append text $sweep_source
+        append text "$control_start\n[search_lines]\n.endc"
+        set search [value [simulate search $text] code]
+
+        set text [deck_start "Euplo calibration with the logic" $skew]
+        append text [logic_lines 20u]
+        append text "ipd ph pd dc 10n\n"
+        append text "$control_start\ntran 0.2u 230u\n"
+        append text "meas tran tdone when v(done)=[expr {$vdd / 2}] rise=1\n"
+        foreach bit {0 1 2 3 4 5} {
+            append text "meas tran d$bit find v(d$bit) at=225u\n"
+        }
+        append text "meas tran ib2n find v(xdut.ib2) at=225u\n.endc"
+        set log [simulate cal $text]
+        set code 0
+        foreach bit {0 1 2 3 4 5} {
+            if {[value $log d$bit] > $vdd / 2} {
+                incr code [expr {1 << $bit}]
+            }
+        }
+        puts "done_us = [expr {([value $log tdone] - 20e-6) * 1e6}]"
+        puts "skew_lsb = $skew"
+        puts "code = $code"
+        puts "search_code = [expr {int($search)}]"
+        puts "code_err_lsb = [expr {$code - int($search)}]"
+    }
+    transfer {
+        # calibrate at 10 nA, then step through the range; read each point just before the next step
+        set text [deck_start "Euplo transfer with the logic"]
+        append text [logic_lines 20u]
+        append text "ipd ph pd pwl(0 10n 300u 10n 300.1u 100n 400u 100n 400.1u 1u 500u 1u 500.1u 10u)\n"
+        append text "$control_start\ntran 0.2u 600u\n"
+        append text "meas tran tdone when v(done)=[expr {$vdd / 2}] rise=1\n"
+        append text "wrdata $dir/transfer.dat i(vadc)\n.endc"
+        set log [simulate transfer $text]
+        set done [value $log tdone]
+        puts "done_us = [expr {($done - 20e-6) * 1e6}]"
+        puts [measure transfer.tcl $dir/transfer.dat $done "295e-6 10e-9 395e-6 100e-9 495e-6 1e-6 595e-6 10e-6" 1]
+    }
+    calsim {
+        # power-up sequence with the supply settled: en raised 60 us after the start, as the ports require
+        set text [deck_start "Euplo power-up calibration"]
+        append text [logic_lines 60u] "ipd ph pd dc 10n\n"
+        append text "$control_start\ntran 0.2u 300u\n"
+        append text "meas tran tdone when v(done)=[expr {$vdd / 2}] rise=1\n"
+        append text "meas tran vbefore find v(iin) at=59u\nmeas tran vafter find v(iin) at=295u\n"
+        foreach bit {0 1 2 3 4 5} {
+            append text "meas tran d$bit find v(d$bit) at=295u\n"
+        }
+        append text ".endc"
+        set log [simulate calsim $text]
+        set code [code_of $log]
+        puts "done_us = [expr {([value $log tdone] - 60e-6) * 1e6}]"
+        puts "viin_before_en_v = [value $log vbefore]"
+        puts "viin_after_done_v = [value $log vafter]"
+        puts "code = $code"
+
+        # residual at that code: -e(50 nA), DC, cal = 0
+        set text [deck_start "Euplo residual at code $code"]
+        append text "vsup vdd 0 {vdd}\nipd ph pd dc 50n\n.include $root/benches/static.inc\n"
+        append text "$control_start\nalterparam code = $code\nreset\nop\nlet iout = i(vadc)\nprint iout\n.endc"
+        set iout [value [simulate calsim_residual $text] iout]
+        puts "residual_db = [expr {-($iout - 200e-9) / 20e-9}]"
+
+        # supply ramp 0 to vdd in 10 us, reset released at 10 us, en raised with the supply or 100 us
+        # after it reached 90 %; where ngspice stops on the ramp the case is reported and left unprinted
+        set codes {}
+        foreach {case enable} {late {pwl(0 0 109u 0 109.1u {vdd})} with_vdd {pwl(0 0 10u {vdd})}} {
+            set text [deck_start "Euplo calibration from a supply ramp, en $case"]
+            set logic [string map [list "vsup vdd 0 {vdd}" "vsup vdd 0 pwl(0 0 10u {vdd})" \
+                "vrst rst_n 0 pwl(0 0 2u 0 2.1u {vdd})" "vrst rst_n 0 pwl(0 0 10u 0 10.1u {vdd})"] [logic_lines 20u]]
+            regsub {(?n)^ven en 0 .*$} $logic "ven en 0 $enable" logic
+            # the logic's outputs swing with the supply that feeds it
+            foreach {from to} {ld0 d0 ld1 d1 ld2 d2 ld3 d3 ld4 d4 ld5 d5 lcal cal lcen cmp_en} {
+                regsub "(?n)^(r\\w+) $from $to 1k$" $logic "b$from ${from}s 0 v = v($from) * v(vdd) / {vdd}\n\\1 ${from}s $to 1k" logic
+            }
+            append text $logic "ipd ph pd dc 10n\n"
+            append text "$control_start\noption method=gear\noption klu\noption gmin=1e-15 abstol=1e-15\ntran 0.2u 340u\n"
+            foreach bit {0 1 2 3 4 5} {
+                append text "meas tran d$bit find v(d$bit) at=335u\n"
+            }
+            append text ".endc"
+            set log [simulate calsim_$case $text 0]
+            if {$log eq ""} {
+                puts stderr "channel: the supply-ramp case with en $case did not simulate; code_diff_lsb is not printed"
+                break
+            }
+            dict set codes $case [code_of $log]
+        }
+        if {[dict size $codes] == 2} {
+            puts "code_ramp_late = [dict get $codes late]"
+            puts "code_ramp_with_vdd = [dict get $codes with_vdd]"
+            puts "code_diff_lsb = [expr {[dict get $codes with_vdd] - [dict get $codes late]}]"
+        }
+    }
+    startup {
+        # supply ramp 0 to vdd in 10 us with en low: the logic idles at code 32
+        set text [deck_start "Euplo start-up at 10 nA"]
+        append text "vsup vdd 0 pwl(0 0 10u {vdd})\nipd ph pd dc 10n\n"
+        append text "rd5 vdd d5 1k\nrd4 0 d4 1k\nrd3 0 d3 1k\nrd2 0 d2 1k\nrd1 0 d1 1k\nrd0 0 d0 1k\nrcal 0 cal 1k\nrcen 0 cmp_en 1k\n"
+        append text "$control_start\noption method=gear\noption klu\noption gmin=1e-15 abstol=1e-15\ntran 0.2u 300u\nwrdata $dir/startup.dat i(vadc)\n.endc"
+        simulate startup $text
+        set text [deck_start "Euplo start-up, DC value"]
+        append text "vsup vdd 0 {vdd}\nipd ph pd dc 10n\n"
+        append text "rd5 vdd d5 1k\nrd4 0 d4 1k\nrd3 0 d3 1k\nrd2 0 d2 1k\nrd1 0 d1 1k\nrd0 0 d0 1k\nrcal 0 cal 1k\nrcen 0 cmp_en 1k\n"
+        append text "$control_start\nop\nlet final = i(vadc)\nprint final\n.endc"
+        set final [value [simulate startup_dc $text] final]
+        puts "final_na = [expr {$final * 1e9}]"
+        puts [measure startup.tcl $dir/startup.dat 9e-6 $final 1]
+    }
+    stability {
+        # each loop broken at one gate by 1 GH, driven there through 1 F, and loaded on the
+        # driving side by a dummy of the broken device, so both sides keep their impedance
+        set loops {
+            stage_m6   euplo_stage XM6  {xdut.xcore.xin xdut.xcore.xref}
+            stage_m7   euplo_stage XM7  {xdut.xcore.xin xdut.xcore.xref}
+            stage_m5   euplo_stage XM5  {xdut.xcore.xin xdut.xcore.xref}
+            replica    euplo_core  XMR  {xdut.xcore}
+            norm       euplo_norm  XNF  {xdut.xnorm}
+        }
+        set cells [read [set in [open $netlist]]]
+        close $in
+        foreach {loop cell device paths} $loops {
+            set broken [file join $dir $loop.spice]
+            set node [break_loop $cells $cell $device $broken]
+            foreach iin {10n 10u} {
+                set text [string map [list $netlist $broken] [deck_start "Euplo loop $loop at $iin"]]
+                append text "vsup vdd 0 {vdd}\nipd ph pd dc $iin\n.include $root/benches/static.inc\n"
+                append text "$control_start\nop\nac dec 20 10 1g\n"
+                foreach path $paths {
+                    set tag [lindex [split $path .] end]
+                    append text "let t = -v($path.$node)/v($path.${node}_x)\n"
+                    append text "let gain = db(t)\nlet phase = cph(t)*180/pi\n"
+                    append text "meas ac fc_$tag when gain=0 fall=1\n"
+                    append text "meas ac ph_$tag find phase at=fc_$tag\n"
+                    append text "let pm_$tag = 180 + ph_$tag\nprint pm_$tag\n"
+                }
+                append text ".endc"
+                set log [simulate ${loop}_$iin $text]
+                foreach path $paths {
+                    set tag [lindex [split $path .] end]
+                    set pm [value $log pm_$tag]
+                    puts stderr "channel: loop $loop in $tag at $iin: phase margin $pm deg"
+                    puts "pm_deg = $pm"
+                }
+            }
+        }
+    }
+    default {
+        puts stderr "channel: unknown bench $mode"
+        exit 2
+    }
+}

@@ -1,0 +1,89 @@
+`timescale 1ns/1ps
+// euplo_cal: the calibration SAR of Euplo (architecture.md, "Calibration sequence").
+//
+// Edges are rising clk edges after en rises:
+//   E1     en is taken into one synchronising flop (en_s)
+//   E2     cal = 1, cmp_en = 1, d = 32 (bit 5 under trial)
+//   E3     wait: the input stage settles on the cal source
+//   E4-E9  one bit each, MSB first: cmp sampled at the edge; cmp = 1 keeps the bit under trial
+//          (output too high, Ib2 must rise, a larger code is a larger Ib2), cmp = 0 clears it;
+//          the same edge puts the next lower bit under trial
+//   E9     bit 0 decided: code frozen, cal = 0, cmp_en = 0, done = 1
+// en low (as seen through en_s) returns the machine to idle: d = 32, cal = 0, cmp_en = 0, done = 0.
+// rst_n low (asynchronous) does the same and clears en_s. Every output is a flop.
+// cmp comes from the comparator, which has decided 4 us before the edge (one bit period is 20 us),
+// so it is sampled directly; en comes from outside and gets its synchronising flop.
+module euplo_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [5:0] d,
+    output logic       cal,
+    output logic       cmp_en,
+    output logic       done
+);
+
+    localparam logic [5:0] MID = 6'd32;
+
+    typedef enum logic [1:0] {
+        S_IDLE   = 2'd0,   // waiting for en_s
+        S_SETTLE = 2'd1,   // E2 entered it; E3 leaves it
+        S_SEARCH = 2'd2,   // E4 to E9: one bit an edge
+        S_DONE   = 2'd3    // code frozen until en falls
+    } state_t;
+
+    state_t     state;
+    logic       en_s;      // en after its synchronising flop
+    logic [5:0] trial;     // one-hot: the bit under trial
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_s   <= 1'b0;
+            state  <= S_IDLE;
+            trial  <= 6'b000000;
+            d      <= MID;
+            cal    <= 1'b0;
+            cmp_en <= 1'b0;
+            done   <= 1'b0;
+        end else begin
+            en_s <= en;
+            if (!en_s) begin
+                state  <= S_IDLE;
+                trial  <= 6'b000000;
+                d      <= MID;
+                cal    <= 1'b0;
+                cmp_en <= 1'b0;
+                done   <= 1'b0;
+            end else begin
+                case (state)
+                    S_IDLE: begin                         // E2
+                        state  <= S_SETTLE;
+                        trial  <= 6'b100000;
+                        d      <= MID;
+                        cal    <= 1'b1;
+                        cmp_en <= 1'b1;
+                        done   <= 1'b0;
+                    end
+                    S_SETTLE: begin                       // E3
+                        state <= S_SEARCH;
+                    end
+                    S_SEARCH: begin                       // E4 to E9
+                        d     <= (cmp ? d : (d & ~trial)) | (trial >> 1);
+                        trial <= trial >> 1;
+                        if (trial[0]) begin               // E9: bit 0 decided
+                            state  <= S_DONE;
+                            cal    <= 1'b0;
+                            cmp_en <= 1'b0;
+                            done   <= 1'b1;
+                        end
+                    end
+                    default: begin                        // S_DONE: hold until en falls
+                        state <= S_DONE;
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule
