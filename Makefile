@@ -12,7 +12,7 @@ SIGNOFF    ?= signoff
 
 LEAF_NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim typ corners cal-sim test tcltest signoff pending clean
+.PHONY: all netlists cosim typ corners cal-sim test tcltest clean plots schematics
 
 all: netlists cosim
 
@@ -79,3 +79,13 @@ test: netlists cosim tcltest
 
 clean:
 	rm -rf $(BUILD)
+
+# datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	python3 docs/plots/plots.py build/signoff/euplo/spec
+
+# type out the generated schematics again from xschem/gen
+schematics:
+	for cell in stage norm calsw cmp; do bash xschem/gen/euplo_$$cell.sh > xschem/euplo_$$cell.sch; done
+	python3 xschem/gen/euplo_bias.py xschem
+	python3 xschem/gen/euplo_dac.py xschem

@@ -342,6 +342,63 @@ switch -- $mode {
             puts "code_diff_lsb = [expr {[dict get $codes with_vdd] - [dict get $codes late]}]"
         }
     }
+    badinput {
+        # dark input and overload, DC at the code of the settled channel
+        set text [deck_start "Euplo bad input, DC"]
+        append text "vsup vdd 0 {vdd}\nipd ph pd dc 0\n.include $root/benches/static.inc\n$control_start\n"
+        foreach {name amps} {dark 0 over10u 10u over100u 100u} {
+            append text "alter ipd dc = $amps\nop\nlet iout_$name = i(vadc)\nlet viin_$name = v(iin)\nprint iout_$name viin_$name\n"
+        }
+        append text ".endc"
+        set log [simulate badinput_dc $text]
+        foreach name {dark over10u over100u} {
+            puts "iout_${name}_na = [expr {[value $log iout_$name] * 1e9}]"
+            puts "viin_${name}_v = [value $log viin_$name]"
+        }
+
+        # en falling at 100 us, and the clock stopped at 100 us, both mid-calibration
+        foreach {case change} {en_falls {ven en 0 pwl(0 0 20u 0 20.1u {vdd} 100u {vdd} 100.1u 0)} clock_stops {vclk clk 0 pwl(0 0 10u 0)}} {
+            set text [deck_start "Euplo bad input, $case"]
+            set logic [logic_lines 20u]
+            if {$case eq "en_falls"} {
+                regsub {(?n)^ven en 0 .*$} $logic $change logic
+            } else {
+                regsub {(?n)^vclk clk 0 .*$} $logic "vclk clk 0 pulse(0 {vdd} 10u 100n 100n 9.9u 20u 5)" logic
+            }
+            append text $logic "ipd ph pd dc 10n\n$control_start\ntran 0.2u 300u\n"
+            append text "meas tran done_end find v(done) at=295u\nmeas tran cal_end find v(cal) at=295u\n"
+            foreach bit {0 1 2 3 4 5} {
+                append text "meas tran d$bit find v(d$bit) at=295u\n"
+            }
+            append text ".endc"
+            set log [simulate badinput_$case $text]
+            puts "${case}_done_v = [value $log done_end]"
+            puts "${case}_cal_v = [value $log cal_end]"
+            puts "${case}_code = [code_of $log]"
+        }
+    }
+    oppoint {
+        # every log device's Vds less 4 UT, at Iin = 10 nA and codes 0 and 32 (the DR1 case)
+        set temp [need SIGNOFF_TEMP]
+        set four_ut [expr {4 * 1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+        set text [deck_start "Euplo log devices' drain voltage"]
+        append text "vsup vdd 0 {vdd}\nipd ph pd dc 10n\n.include $root/benches/static.inc\n$control_start\n"
+        foreach code {0 32} {
+            append text "alterparam code = $code\nreset\nop\n"
+            foreach node {stage ib2 r50 r5 replica dump} {
+                append text "let v_${node}_$code = v(xdut.$node)\nprint v_${node}_$code\n"
+            }
+        }
+        append text ".endc"
+        set log [simulate oppoint $text]
+        foreach code {0 32} {
+            foreach node {stage ib2 r50 r5 replica dump} {
+                set margin [expr {[value $log v_${node}_$code] - $four_ut}]
+                puts stderr "channel: code $code, log device on $node: Vds - 4 UT = $margin V"
+                puts "vds_margin_v = $margin"
+            }
+        }
+    }
     startup {
         # supply ramp 0 to vdd in 10 us with en low: the logic idles at code 32
         set text [deck_start "Euplo start-up at 10 nA"]

@@ -1,0 +1,74 @@
+"""Datasheet plots from a finished sign-off run (build/signoff/euplo/spec).
+
+Types out docs/plots/transfer.png, conformity.png and calibration.png; run `make plots` after
+`make test` or `signoff run signoff/euplo.toml`. The figures are the schematic's.
+"""
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/euplo/spec")
+OUT = Path(__file__).parent
+CORNERS = [("tt", "tt, 1.8 V, 27 C"), ("ss_cold", "ss, 1.62 V, 0 C"), ("ff_hot", "ff, 1.98 V, 70 C")]
+
+
+def table(path, columns):
+    """Read a wrdata table with a header line; fail on anything that is not a number."""
+    lines = path.read_text().split("\n")
+    rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    if not rows:
+        raise SystemExit(f"plots: {path} holds no data")
+    return [[row[column] for row in rows] for column in columns]
+
+
+def law(current):
+    return 200e-9 * math.log10(current / 5e-9)
+
+
+# transfer curve at the trimmed code
+figure, axes = plt.subplots(figsize=(6, 4))
+for corner, label in CORNERS:
+    iin, iout = table(RUN / "conformity" / corner / "final.dat", [1, 2])
+    axes.semilogx(iin, [value * 1e9 for value in iout], label=label)
+iin, _ = table(RUN / "conformity" / "tt" / "final.dat", [1, 2])
+axes.semilogx(iin, [law(value) * 1e9 for value in iin], "k:", label="200 nA/decade through 5 nA")
+axes.set_xlabel("photocurrent (A)")
+axes.set_ylabel("output current (nA)")
+axes.set_title("Transfer after calibration (schematic)")
+axes.grid(True, which="both", alpha=0.3)
+axes.legend()
+figure.tight_layout()
+figure.savefig(OUT / "transfer.png", dpi=90)
+
+# conformity error
+figure, axes = plt.subplots(figsize=(6, 4))
+for corner, label in CORNERS:
+    iin, iout = table(RUN / "conformity" / corner / "final.dat", [1, 2])
+    axes.semilogx(iin, [(out - law(current)) / 20e-9 for current, out in zip(iin, iout)], label=label)
+axes.axhline(1, color="r", linestyle="--")
+axes.axhline(-1, color="r", linestyle="--")
+axes.set_xlabel("photocurrent (A)")
+axes.set_ylabel("e(Iin) (dB)")
+axes.set_title("Log conformity after calibration (schematic)")
+axes.grid(True, which="both", alpha=0.3)
+axes.legend()
+figure.tight_layout()
+figure.savefig(OUT / "conformity.png", dpi=90)
+
+# calibration and steps at tt
+time, iout = table(RUN / "transfer" / "tt" / "transfer.dat", [0, 1])
+figure, axes = plt.subplots(figsize=(6, 4))
+axes.plot([value * 1e6 for value in time], [value * 1e9 for value in iout])
+axes.set_xlabel("time (us)")
+axes.set_ylabel("output current (nA)")
+axes.set_title("Calibration from en at 20 us, then 10 nA, 100 nA, 1 uA, 10 uA (schematic, tt)")
+axes.title.set_fontsize(9)
+axes.grid(True, alpha=0.3)
+figure.tight_layout()
+figure.savefig(OUT / "calibration.png", dpi=90)
+print("plots: wrote transfer.png, conformity.png, calibration.png", file=sys.stderr)
