@@ -40,7 +40,7 @@ $(BUILD)/cosim/euplo_cal.vvp: rtl/euplo_cal_cosim.sv rtl/euplo_cal.sv
 typ: netlists cosim
 	@for bench in transfer intercept conformity settling idd; do \
 	  echo "== $$bench (tt, schematic)"; \
-	  $(SIGNOFF) sim signoff/euplo.toml $$bench --corner tt || exit 1; \
+	  $(SIGNOFF) sim signoff/euplo.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # every bench at the three corners, then conformity and transfer over 30 fixed-seed draws

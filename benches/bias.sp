@@ -1,6 +1,6 @@
 euplo_bias: mirror currents, ratio, compliance and supply current
 * Bench sources: bias currents through 1 G, outputs into 0 V ammeters on one swept node.
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 iib50 0 ib50 50n
 rib50 ib50 0 1g
 iib4 0 ib4 200n

@@ -1,6 +1,6 @@
 euplo_dac: transfer, DNL, half-LSB step, compliance and settling
 * Bench sources: 5 nA reference sink through 1 T (a cascoded copy), logic levels through 1 k with 2 ns edges.
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 iref iref 0 5n
 rref iref 0 1t
 xdac vdd 0 iref d0 d1 d2 d3 d4 d5 cal out dump euplo_dac
@@ -9,8 +9,8 @@ vd0 d0s 0 0
 vd1 d1s 0 0
 vd2 d2s 0 0
 vd3 d3s 0 0
-vd4 d4s 0 pwl(0 0 20u 0 20.002u 1.8)
-vd5 d5s 0 1.8
+vd4 d4s 0 pwl(0 0 20u 0 20.002u {vdd})
+vd5 d5s 0 {vdd}
 vcal cals 0 0
 rd0 d0s d0 1k
 rd1 d1s d1 1k
@@ -39,6 +39,7 @@ vlx l03x l03 0
 .options abstol=1e-15 reltol=1e-4 chgtol=1e-18 method=gear
 .control
 set num_threads=1
+let hi = @vdd[dc]
 let codes = vector(64)
 let ib2 = vector(64)
 let k = 0
@@ -55,12 +56,12 @@ while k < 64
   let b4 = c - 2*floor(c/2)
   let c = floor(c/2)
   let b5 = c - 2*floor(c/2)
-  alter vd0 dc = 1.8*b0
-  alter vd1 dc = 1.8*b1
-  alter vd2 dc = 1.8*b2
-  alter vd3 dc = 1.8*b3
-  alter vd4 dc = 1.8*b4
-  alter vd5 dc = 1.8*b5
+  alter vd0 dc = hi*b0
+  alter vd1 dc = hi*b1
+  alter vd2 dc = hi*b2
+  alter vd3 dc = hi*b3
+  alter vd4 dc = hi*b4
+  alter vd5 dc = hi*b5
   op
   let const.ib2[k] = i(vout)
   let k = k + 1
@@ -94,10 +95,10 @@ alter vd1 dc = 0
 alter vd2 dc = 0
 alter vd3 dc = 0
 alter vd4 dc = 0
-alter vd5 dc = 1.8
+alter vd5 dc = hi
 op
 let const.ia = i(vout)
-alter vcal dc = 1.8
+alter vcal dc = hi
 op
 let hl = (const.ia - i(vout))*1e12
 echo "halflsb_pa = $&hl"
@@ -108,11 +109,11 @@ meas dc ca find i(vout) at=0.5
 meas dc cb find i(vout) at=1.2
 let sw32 = 100*(cb/ca - 1)
 echo "out_swing_pct = $&sw32"
-alter vd0 dc = 1.8
-alter vd1 dc = 1.8
-alter vd2 dc = 1.8
-alter vd3 dc = 1.8
-alter vd4 dc = 1.8
+alter vd0 dc = hi
+alter vd1 dc = hi
+alter vd2 dc = hi
+alter vd3 dc = hi
+alter vd4 dc = hi
 dc vlo 0.5 1.2 0.05
 meas dc cc find i(vout) at=0.5
 meas dc cd find i(vout) at=1.2
@@ -125,12 +126,12 @@ alter vd2 dc = 0
 alter vd3 dc = 0
 alter vd4 dc = 0
 alter vd5 dc = 0
-alter vcal dc = 1.8
+alter vcal dc = hi
 op
 let leak = (i(vout) - @m.xdac.xm82.msky130_fd_pr__pfet_01v8_lvt[id])*1e12
 echo "leak_pa = $&leak"
 * 16-LSB step, code 32 to 48 at 20 us, into the core-like load
-alter vd5 dc = 1.8
+alter vd5 dc = hi
 alter vcal dc = 0
 tran 10n 40u 0 20n
 let iq = i(vout2)

@@ -1,18 +1,8 @@
 `timescale 1ns/1ps
-// euplo_cal: the calibration SAR of Euplo (architecture.md, "Calibration sequence").
-//
-// Edges are rising clk edges after en rises:
-//   E1     en is taken into one synchronising flop (en_s)
-//   E2     cal = 1, cmp_en = 1, d = 32 (bit 5 under trial)
-//   E3     wait: the input stage settles on the cal source
-//   E4-E9  one bit each, MSB first: cmp sampled at the edge; cmp = 1 keeps the bit under trial
-//          (output too high, Ib2 must rise, a larger code is a larger Ib2), cmp = 0 clears it;
-//          the same edge puts the next lower bit under trial
-//   E9     bit 0 decided: code frozen, cal = 0, cmp_en = 0, done = 1
-// en low (as seen through en_s) returns the machine to idle: d = 32, cal = 0, cmp_en = 0, done = 0.
-// rst_n low (asynchronous) does the same and clears en_s. Every output is a flop.
-// cmp comes from the comparator, which has decided 4 us before the edge (one bit period is 20 us),
-// so it is sampled directly; en comes from outside and gets its synchronising flop.
+// euplo_cal: calibration SAR
+
+// cmp is sampled without a synchroniser: the comparator has decided 4 us before each edge of the
+// 20 us bit period. en comes from outside and gets one synchronising flop.
 module euplo_cal (
     input  logic       clk,
     input  logic       rst_n,

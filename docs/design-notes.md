@@ -24,9 +24,9 @@ says that a scratch bench of the block alone was used.
   100 nA, their middle nodes stopped ngspice on the supply ramp, so each is one unit.
 - The reference stage's level-shift loop had 43 degrees: its input node r50 has no photodiode
   capacitance. Fix: 1 pF (MIM) on r50 in euplo_core (85 degrees).
-- The schematic helper labelled the pfet's drain and source pins the other way round (the kit's
+- The mos function of xschem/gen/lib.sh labelled the pfet's drain and source pins the other way round (the kit's
   pfet symbol has its source on top). Harmless in simulation, but the junction areas of even-nf
-  devices were swapped and layout would not match. Fix: the helper places pfet labels by the
+  devices were swapped and layout would not match. Fix: lib.sh places pfet labels by the
   symbol's own pin positions, and every generated schematic was typed out again.
 
 ## Normalizing loop (euplo_norm)
@@ -61,6 +61,13 @@ says that a scratch bench of the block alone was used.
   5 nA, so after a supply ramp it needs close to 1 ms to reach its operating voltage, and the DAC
   reads high meanwhile. Not fixed yet: the reference needs a start-up path or a larger current.
   The row stays pending.
+
+## Output at the calibration edges
+
+- When cal switches, the output pin sees a glitch of about -2.3 uA (transfer bench, tt, through the
+  bench's 10 k and 1 pF ADC load). Cause, by reading the switch cell: the 10 uA transmission gates
+  of euplo_calsw are large and inject their channel charge. Not fixed yet; it does not move the
+  settled figures, and the ADC samples after done.
 
 ## Open at the corners
 
