@@ -30,11 +30,19 @@ def law(current):
     return 200e-9 * math.log10(current / 5e-9)
 
 
+def corner_plot(value, limits=()):
+    """One curve a corner of the conformity sweep at the trimmed code; value(iin, iout) in the plot's unit."""
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner, label in CORNERS:
+        iin, iout = table(RUN / "conformity" / corner / "final.dat", [1, 2])
+        axes.semilogx(iin, [value(current, out) for current, out in zip(iin, iout)], label=label)
+    for limit in limits:
+        axes.axhline(limit, color="r", linestyle="--")
+    return figure, axes
+
+
 # transfer curve at the trimmed code
-figure, axes = plt.subplots(figsize=(6, 4))
-for corner, label in CORNERS:
-    iin, iout = table(RUN / "conformity" / corner / "final.dat", [1, 2])
-    axes.semilogx(iin, [value * 1e9 for value in iout], label=label)
+figure, axes = corner_plot(lambda current, out: out * 1e9)
 iin, _ = table(RUN / "conformity" / "tt" / "final.dat", [1, 2])
 axes.semilogx(iin, [law(value) * 1e9 for value in iin], "k:", label="200 nA/decade through 5 nA")
 axes.set_xlabel("photocurrent (A)")
@@ -46,12 +54,7 @@ figure.tight_layout()
 figure.savefig(OUT / "transfer.png", dpi=90)
 
 # conformity error
-figure, axes = plt.subplots(figsize=(6, 4))
-for corner, label in CORNERS:
-    iin, iout = table(RUN / "conformity" / corner / "final.dat", [1, 2])
-    axes.semilogx(iin, [(out - law(current)) / 20e-9 for current, out in zip(iin, iout)], label=label)
-axes.axhline(1, color="r", linestyle="--")
-axes.axhline(-1, color="r", linestyle="--")
+figure, axes = corner_plot(lambda current, out: (out - law(current)) / 20e-9, (1, -1))
 axes.set_xlabel("photocurrent (A)")
 axes.set_ylabel("e(Iin) (dB)")
 axes.set_title("Log conformity after calibration (schematic)")

@@ -45,12 +45,25 @@ class Sch:
         if typ=='n': pd_, ps_ = (x+20, y-30), (x+20, y+30)
         else:        pd_, ps_ = (x+20, y+30), (x+20, y-30)
         s.label(*pd_, d); s.label(x-20, y, g); s.label(*ps_, src); s.label(x+20, y, b)
-        if reason: s.text(x-60, y+45, reason)
+        s._reason(x, y, reason)
     def res(s, name, W, L, p, m, b, reason=None):
         x, y = s._pos()
         s.items.append(RES_T.format(x=x, y=y, name=name, W=W, L=L))
         s.label(x, y-30, p); s.label(x, y+30, m); s.label(x-20, y, b)
-        if reason: s.text(x-60, y+45, reason)
+        s._reason(x, y, reason)
+    def wire(s, name, value, net, reason="estimated wire load"):
+        # an estimated wire load from net to vss, kept in the schematic
+        x, y = s._pos()
+        s.items.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value}}}\n")
+        s.label(x, y-30, net); s.label(x, y+30, 'vss')
+        s.text(x-60, y+45, reason)
+    def _reason(s, x, y, reason):
+        # a repeated unit carries the reason of the first of its group
+        if reason:
+            s.last = reason
+        else:
+            reason = "same unit as the group's first: " + getattr(s, "last", "repeated unit")
+        s.text(x-60, y+45, reason)
     def write(s, path, title):
         out = ["v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"]
         out.append(f"T {{{title}}} 0 -300 0 0 0.5 0.5 {{}}\n")
