@@ -60,7 +60,7 @@ row adds 30 fixed-seed mismatch draws at each corner.
 | whole channel with its logic, tt (function_typ) | +/-1 dB | 0.38 dB | tt | met |
 | whole channel with its logic, every corner | +/-1 dB | 0.78 dB | ss_cold | met |
 | phase margin of every loop | 45 deg | 53 deg | ff_hot | met |
-| start-up from a supply ramp at 10 nA | 200 us | 216 us | ss_cold | missed, pending |
+| start-up from a supply ramp at 10 nA | 200 us | 180 us (tt), 133 us (ff_hot) | ss_cold does not simulate | pending |
 | model against transistors | +/-0.3 dB | | | not built, pending |
 | logic bench, reset test, flow | | | | not built, pending |
 

@@ -46,7 +46,7 @@ returns to the pin. Take en low to return the logic to idle (code 32).
 | output error through 10 nA, 100 nA, 1 uA, 10 uA after calibration (dB) | -0.02 to +0.38 | -0.49 to +0.78 | -0.54 to +0.32 |
 | settling, 10 nA to 100 nA (us) | 4.7 | 4.7 | 5.2 |
 | least phase margin (deg) | 58 | 59 | 53 |
-| start-up at 10 nA from a supply ramp (us) | 182 | 216 | 137 |
+| start-up at 10 nA from a supply ramp (us) | 180 | ngspice stops on the ramp | 133 |
 | supply current at 10 nA (uA) | 7.4 | | |
 
 The intercept error over 30 mismatch draws reaches 2.25 dB at ss_cold: the blocks are not yet

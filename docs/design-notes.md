@@ -50,7 +50,9 @@ says that a scratch bench of the block alone was used.
   benches use the bias cell, whose copy reads 199.4 nA.
 - The supply-ramp benches stop in ngspice with "timestep too small" on internal body and stack
   nodes near 1.2 V of supply, at ss_cold and ff_hot. gear integration, gmin 1e-15, abstol 1e-15
-  and KLU let the start-up bench through at every corner. The calibration from a supply ramp still
+  and KLU let the start-up bench through at every corner until 5 fF port wire loads were added to
+  the bias cell and the DAC; since then it stops again at ss_cold (reference stage's g7, 1.24 V of
+  supply), and no option tried gets it through. The row is pending with that reason. The calibration from a supply ramp still
   stops at ss_cold and ff_hot; that case is reported as not simulated and its row is pending.
 
 ## Power-up calibration

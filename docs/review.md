@@ -14,7 +14,7 @@ that `make test` performs (`signoff run signoff/euplo.toml`) unless a line names
 | DR6 Ib2 node settling against matching | `cal` bench: the logic's final code against the DC search's (`code_err_lsb`, row `cal_code`, within 1 LSB), with the correct code moved to 18 and 47 by a known current into the Ib2 node (`at = {skew = [0, 15, -15]}`); `stability` prints every level-shift loop's margin at 10 nA and 10 uA | run at every corner; the per-decision settling print of the Ib2 node is not built |
 | DR7 photodiode dump and output after done | `transfer` prints `recover_us` (done to within 1 dB at 10 nA) at every corner; `calsim` prints V(iin) before en and after done | run; V(iin) moves by less than 1 mV across calibration at tt and ss_cold |
 | DR8 enable at power-up | `calsim`: the logic from a supply ramp, en raised with the supply and 100 us later; row `calsim_enable` (stretch, ss_cold) | listed miss: at tt the codes are 63 and 48 where the settled supply gives 32 (DAC reference start-up, docs/design-notes.md); at ss_cold and ff_hot ngspice stops on the ramp, so the row is pending |
-| DR9 start-up from 10 nA on 2 pF | `startup` bench: supply ramp, en low, 10 nA, at every corner | met at tt (182 us) and ff_hot (137 us), missed at ss_cold (216 us against 200 us), pending; the bench first found a zero-current state of the stage loop, fixed by the start-up sinks |
+| DR9 start-up from 10 nA on 2 pF | `startup` bench: supply ramp, en low, 10 nA, at every corner | met at tt (180 us) and ff_hot (133 us); at ss_cold ngspice stops on the supply ramp (an earlier run, before the port wire loads of the bias cell and DAC, read 216 us against 200 us), pending; the bench first found a zero-current state of the stage loop, fixed by the start-up sinks |
 | Second review, case 1: no row checks the code that the logic reaches | row `cal_code` as for DR6 | fixed: the bench compares the logic's code with the DC search's at every corner, with correct codes 18 and 47 besides 32 |
 
 ## Bad input at the typical corner
