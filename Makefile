@@ -82,7 +82,7 @@ clean:
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:
-	python3 docs/plots/plots.py build/signoff/euplo/spec
+	python3 doc/plots/plots.py build/signoff/euplo/spec
 
 # type out the generated schematics again from xschem/gen
 schematics:

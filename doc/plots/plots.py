@@ -1,6 +1,6 @@
 """Datasheet plots from a finished sign-off run (build/signoff/euplo/spec).
 
-Types out docs/plots/transfer.png, conformity.png and calibration.png; run `make plots` after
+Types out doc/plots/transfer.png, conformity.png and calibration.png; run `make plots` after
 `make test` or `signoff run signoff/euplo.toml`. The figures are the schematic's.
 """
 import math

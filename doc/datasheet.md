@@ -58,4 +58,4 @@ sized for matching, and that row is pending.
 
 ![calibration](plots/calibration.png)
 
-The plots are typed out by docs/plots/plots.py from the sign-off run's tables (`make plots`).
+The plots are typed out by doc/plots/plots.py from the sign-off run's tables (`make plots`).
