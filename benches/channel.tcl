@@ -120,26 +120,27 @@ proc code_of {log} {
     return $code
 }
 
-# Write a copy of the cells with one device's gate cut off from its node: 1 GH keeps the DC path,
-# 1 F brings the AC test signal, and a dummy of the device (drain and source tied) loads the node
-proc break_loop {cells cell device file} {
+# Write a copy of the cells with every transistor gate on one node of one cell cut off from it: 1 GH
+# keeps the DC path, 1 F brings the AC test signal, and a dummy of each cut device (drain and source
+# tied) loads the node, so both sides keep their impedance
+proc break_node {cells cell node file} {
     set text [string map [list "\n+" " "] $cells]
     set out {}
     set inside 0
-    set node ""
+    set cut 0
     foreach line [split $text \n] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
             set inside 1
         } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            if {$node eq ""} {
-                puts stderr "channel: no device $device in $cell"
+            if {$cut == 0} {
+                puts stderr "channel: no transistor gate on $node in $cell"
                 exit 1
             }
             lappend out "Lbreak $node ${node}_x 1e9" "Cbreak ${node}_x ${node}_ac 1" "Vbreak ${node}_ac 0 dc 0 ac 1"
             set inside 0
-        } elseif {$inside && [regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(\s.*)$} $line -> name drain gate source rest]
-                  && [string equal -nocase $name $device]} {
-            set node $gate
+        } elseif {$inside && [regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(\s.*fet.*)$} $line -> name drain gate source rest]
+                  && $gate eq $node} {
+            incr cut
             lappend out "$name $drain ${gate}_x $source$rest"
             set line "${name}dummy $source $gate $source$rest"
         }
@@ -148,7 +149,7 @@ proc break_loop {cells cell device file} {
     set handle [open $file w]
     puts $handle [join $out \n]
     close $handle
-    return $node
+    return $cut
 }
 
 # Control lines of the trim search: the SAR of the logic, run as DC operating points with cal = 1
@@ -417,38 +418,47 @@ switch -- $mode {
     stability {
         # each loop broken at one gate by 1 GH, driven there through 1 F, and loaded on the
         # driving side by a dummy of the broken device, so both sides keep their impedance
+        # each loop as: name; the cell, the node and the instance where the gates are cut; the node's
+        # name seen from the bench. When the drawn core is extracted it is flat, so its loops are cut on
+        # the core's own nets (x1/n becomes x1_n there).
         set loops {
-            stage_m6   euplo_stage XM6  {xdut.xcore.xin xdut.xcore.xref}
-            stage_m7   euplo_stage XM7  {xdut.xcore.xin xdut.xcore.xref}
-            stage_m5   euplo_stage XM5  {xdut.xcore.xin xdut.xcore.xref}
-            replica    euplo_core  XMR  {xdut.xcore}
-            norm       euplo_norm  XNF  {xdut.xnorm}
+            in_m6    euplo_stage    in      xdut.xcore.xin  xdut.stage
+            in_m7    euplo_stage    ib2     xdut.xcore.xin  xdut.ib2
+            ref_m6   euplo_refstage in      xdut.xcore.xref xdut.r50
+            ref_m7   euplo_refstage ib2     xdut.xcore.xref xdut.r5
+            in_m5    euplo_stage    g5      xdut.xcore.xin  xdut.xcore.g5in
+            ref_m5   euplo_refstage g5      xdut.xcore.xref xdut.xcore.g5ref
+            replica  euplo_core     replica xdut.xcore      xdut.replica
+            dump     euplo_core     dump    xdut.xcore      xdut.dump
+            norm     euplo_norm     ib4     xdut.xnorm      ib4
         }
         set cells [read [set in [open $netlist]]]
         close $in
-        foreach {loop cell device paths} $loops {
+        set flat [expr {![regexp -nocase -line {^\.subckt\s+euplo_stage\s} $cells]}]
+        set corenet {xdut.stage in xdut.ib2 ib2 xdut.r50 r50 xdut.r5 r5 xdut.xcore.g5in g5in
+                     xdut.xcore.g5ref g5ref xdut.replica replica xdut.dump dump}
+        foreach {loop cell node path probe} $loops {
+            if {$flat && [string match xdut.xcore* $path]} {
+                set cell euplo_core
+                set node [dict get $corenet $probe]
+                set path xdut.xcore
+            }
             set broken [file join $dir $loop.spice]
-            set node [break_loop $cells $cell $device $broken]
+            break_node $cells $cell $node $broken
             foreach iin {10n 10u} {
                 set text [string map [list $netlist $broken] [deck_start "Euplo loop $loop at $iin"]]
                 append text "vsup vdd 0 {vdd}\nipd ph pd dc $iin\n.include $root/benches/static.inc\n"
                 append text "$control_start\nop\nac dec 20 10 1g\n"
-                foreach path $paths {
-                    set tag [lindex [split $path .] end]
-                    append text "let t = -v($path.$node)/v($path.${node}_x)\n"
-                    append text "let gain = db(t)\nlet phase = cph(t)*180/pi\n"
-                    append text "meas ac fc_$tag when gain=0 fall=1\n"
-                    append text "meas ac ph_$tag find phase at=fc_$tag\n"
-                    append text "let pm_$tag = 180 + ph_$tag\nprint pm_$tag\n"
-                }
+                append text "let t = -v($probe)/v($path.${node}_x)\n"
+                append text "let gain = db(t)\nlet phase = cph(t)*180/pi\n"
+                append text "meas ac fc when gain=0 fall=1\n"
+                append text "meas ac ph find phase at=fc\n"
+                append text "let pm = 180 + ph\nprint pm\n"
                 append text ".endc"
                 set log [simulate ${loop}_$iin $text]
-                foreach path $paths {
-                    set tag [lindex [split $path .] end]
-                    set pm [value $log pm_$tag]
-                    puts stderr "channel: loop $loop in $tag at $iin: phase margin $pm deg"
-                    puts "pm_deg = $pm"
-                }
+                set pm [value $log pm]
+                puts stderr "channel: loop $loop at $iin: phase margin $pm deg"
+                puts "pm_deg = $pm"
             }
         }
     }

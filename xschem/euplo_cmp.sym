@@ -23,8 +23,8 @@ L 7 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=in dir=inout}
 T {in} -75 34 0 0 0.2 0.2 {}
 L 7 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=vn4 dir=in}
-T {vn4} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=cpy dir=inout}
+T {cpy} -75 54 0 0 0.2 0.2 {}
 L 7 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=vn4c dir=in}
 T {vn4c} -75 74 0 0 0.2 0.2 {}

@@ -26,11 +26,11 @@ L 7 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=ib2 dir=inout}
 T {ib2} -75 54 0 0 0.2 0.2 {}
 L 7 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=is dir=inout}
-T {is} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=g5 dir=inout}
+T {g5} -75 74 0 0 0.2 0.2 {}
 L 7 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=vn dir=in}
 T {vn} -75 94 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vp dir=in}
-T {vp} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vnc dir=in}
+T {vnc} -75 114 0 0 0.2 0.2 {}

@@ -2,69 +2,64 @@
 import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Sch, sym
 s = Sch()
-ports = [('vdd','inout'),('vss','inout'),('ib50','in'),('ib4','in'),('r50','out'),('r5','out'),
+ports = [('vdd','inout'),('vss','inout'),('ib50','in'),('r50','out'),('r5','out'),
          ('cal50','out'),('dacref','inout'),('vn4','out'),('vn4c','out'),('vp4','out')]
 kinds = {'in':'ipin','out':'opin','inout':'iopin'}
 for nm,d in ports: s.pin(kinds[d], nm)
-# NMOS unit (Ib4 scale): W=1 L=16 under W=1 L=2 cascode; the 50 nA copies stack four units
-s.res('R1', 0.35, 2, 'ib4', 'vn4', 'vss', 'isolates the ib4 pin from the vn4 gate line; no DC current')
-s.mos('n','M1',1,2,'ib4','vn4c','n4s','vss','Ib4 reference cascode, unit W=1 L=2')
-s.mos('n','M2',1,16,'n4s','vn4','vss','vss','Ib4 reference, unit W=1 L=16: IC about 4, sigma 0.35%')
-s.newrow()
-# vn4c: long diode at 200 nA, Vgs = V(n4s) 0.3 V + cascode Vgs
-s.mos('p','M3',1,8,'vn4c','vp4','vdd','vdd','vp4 unit copy: 200 nA into the vn4c diode')
-s.mos('n','M4',0.42,16,'vn4c','vn4c','cx1','vss','vn4c diode, 2 x L=16: sets n4s about 0.3 V')
-s.mos('n','M5',0.42,16,'cx1','vn4c','vss','vss','vn4c diode, lower half')
-s.newrow()
-# vp4: PMOS diode from an Ib4 copy (drain low at ss_cold: no cascode)
-s.mos('p','M6',1,8,'vp4','vp4','vdd','vdd','vp4 diode, unit W=1 L=8 at 200 nA')
-s.mos('n','M7',1,16,'vp4','vn4','vss','vss','Ib4 copy into the vp4 diode; Vds near n4s')
-s.newrow()
-# ib50 reference: four series units, cascode at the same density
+# ib50 reference: four W=1 L=16 units in series at 50 nA, so one unit on its gate carries 200 nA (vn4)
 s.mos('n','M8',1,8,'ib50','vn4c','n50s','vss','ib50 reference cascode, W/L 1/4 of W=1 L=2 at 1/4 current')
 for i in range(4):
     d = 'n50s' if i==0 else f'n50a{i}'
     src = 'vss' if i==3 else f'n50a{i+1}'
-    s.mos('n',f'M{9+i}',1,16,d,'ib50',src,'vss','ib50 reference, 4 x W=1 L=16: Ib4 density, 64 um2 for 0.7%' if i==0 else 'ib50 reference, series unit')
+    s.mos('n',f'M{9+i}',1,16,d,'ib50',src,'vss','ib50 reference, 4 x W=1 L=16: a single unit on its gate carries 200 nA' if i==0 else 'ib50 reference, series unit')
+s.res('R1', 0.35, 2, 'ib50', 'vn4', 'vss', 'isolates the ib50 pin from the vn4 gate line; no DC current')
 s.newrow()
-# 50 nA sink into the PMOS diode leg
-s.mos('n','M13',1,8,'vp50','vn4c','m50s','vss','cascode of the ib50 copy into the PMOS diode leg')
+# vn4c: a vp4 unit into a long diode, sets the cascodes' gates
+s.mos('p','M3',1,8,'vn4c','vp4','vdd','vdd','vp4 unit copy: 200 nA into the vn4c diode')
+s.mos('n','M4',0.42,16,'vn4c','vn4c','cx1','vss','vn4c diode, 2 x L=16: about 0.9 V at tt')
+s.mos('n','M5',0.42,16,'cx1','vn4c','vss','vss','vn4c diode, lower half')
+s.newrow()
+# vp4: PMOS diode from a vn4 unit (drain low at ss_cold: no cascode)
+s.mos('p','M6',1,8,'vp4','vp4','vdd','vdd','vp4 diode, unit W=1 L=8 at 200 nA')
+s.mos('n','M7',1,16,'vp4','vn4','vss','vss','vn4 unit into the vp4 diode')
+s.newrow()
+# 50 nA sink into the PMOS diode, the ib50 reference's own stack
+s.mos('n','M13',1,8,'vp50','vn4c','m50s','vss','cascode of the ib50 copy into the PMOS diode')
 for i in range(4):
     d = 'm50s' if i==0 else f'm50a{i}'
     src = 'vss' if i==3 else f'm50a{i+1}'
-    s.mos('n',f'M{14+i}',1,16,d,'ib50',src,'vss','ib50 copy, same stack as the reference' if i==0 else 'ib50 copy, series unit')
+    s.mos('n',f'M{14+i}',1,16,d,'ib50',src,'vss','ib50 copy, same stack as the reference: 64 um2, 0.4 % against it' if i==0 else 'ib50 copy, series unit')
 s.newrow()
-# PMOS side: one unit everywhere, 4 x W=0.42 L=16 (5 nA) under its own cascode W=0.5 L=0.5
-# gated at the diode node; the legs differ only by how many units they repeat
+# PMOS side: one 50 nA unit everywhere, 4 x W=4.2 L=16 under its own cascode W=5 L=0.5 gated at the
+# diode node; the legs differ only by how many units they repeat
 n = 18
 def unit(tag, out, reason, creason):
     global n
-    s.mos('p',f'M{n}',0.5,0.5,out,'vp50',f'{tag}d','vdd',creason); n += 1
+    s.mos('p',f'M{n}',5,0.5,out,'vp50',f'{tag}d','vdd',creason); n += 1
     for i in range(4):
         src = 'vdd' if i==0 else f'{tag}{i}'
         d = f'{tag}d' if i==3 else f'{tag}{i+1}'
-        s.mos('p',f'M{n}',0.42,16,d,'vp50',src,'vdd',reason if i==0 else None); n += 1
-for k in range(10):
-    unit(f'pd{k}_', 'vp50', f'50 nA diode, unit {k+1} of 10: 4 x W=0.42 L=16, gm/Id about 10',
-         'unit cascode, wide and short: holds the unit at vdd - Vdsat' if k==0 else None)
-    s.newrow()
-for k in range(10):
-    unit(f'pc{k}_', 'cal50', f'cal source, unit {k+1} of 10, as the diode: sigma 0.7% against ib50',
-         'cal cascode: output 0.5 to 1.4 V' if k==0 else None)
-    s.newrow()
-unit('p5_', 'r5', 'Ib2 unit: 5 nA', 'r5 cascode, as every unit')
+        s.mos('p',f'M{n}',4.2,16,d,'vp50',src,'vdd',reason if i==0 else None); n += 1
+unit('pd_', 'vp50', '50 nA diode: 4 x W=4.2 L=16, 270 um2, 0.4 % of sigma against each unit',
+     'unit cascode, wide and short: holds the unit at vdd - Vdsat')
+s.newrow()
+unit('pc_', 'cal50', 'cal source, one unit as the diode: 50 nA = N*Ib2', 'cal cascode: output 0.3 to 1.3 V')
+s.newrow()
+unit('p5_', 'r5', 'reference stage, 50 nA side: one unit', 'r5 cascode, as every unit')
 s.newrow()
 for k in range(10):
-    unit(f'p50{k}_', 'r50', f'N*Ib2 unit {k+1} of 10, as the r5 unit: N = 10 by repetition',
+    unit(f'p50{k}_', 'r50', f'reference stage, 500 nA side, unit {k+1} of 10: N = 10 by repetition',
          'r50 cascodes, one a unit' if k==0 else None)
     s.newrow()
-# dacref: 5 nA unit into an NMOS diode, copied out of the DAC's reference pin
-unit('pr_', 'nd5', 'DAC reference unit, as the r5 unit: 5 nA', 'its cascode')
+# dacref: one 50 nA unit into ten NMOS legs; one leg copied out of the DAC's reference pin gives 5 nA
+unit('pr_', 'nd5', 'DAC reference, one 50 nA unit', 'its cascode')
 s.newrow()
-s.mos('n','M%d'%n,1,16,'nd5','nd5','nd5a','vss','5 nA diode, 2 x W=1 L=16'); n+=1
-s.mos('n','M%d'%n,1,16,'nd5a','nd5','vss','vss','5 nA diode, lower half'); n+=1
+for k in range(10):
+    s.mos('n','M%d'%n,1,16,'nd5','nd5',f'nd5a{k}','vss','5 nA diode leg, 2 x W=1 L=16; ten legs take the 50 nA' if k==0 else None); n+=1
+    s.mos('n','M%d'%n,1,16,f'nd5a{k}','nd5','vss','vss',None); n+=1
+s.newrow()
 s.mos('n','M%d'%n,1,2,'dacref','vn4c','ndc','vss','dacref cascode: holds the copy near its diode Vds'); n+=1
-s.mos('n','M%d'%n,1,16,'ndc','nd5','ndc2','vss','dacref copy, as the 5 nA diode'); n+=1
+s.mos('n','M%d'%n,1,16,'ndc','nd5','ndc2','vss','dacref copy, one leg: 5 nA'); n+=1
 s.mos('n','M%d'%n,1,16,'ndc2','nd5','vss','vss','dacref copy, lower half'); n+=1
 s.newrow()
 # estimated wire loads
@@ -75,5 +70,5 @@ s.wire('CW4', '5f', 'dacref')
 s.wire('CW5', '5f', 'vn4')
 s.wire('CW6', '5f', 'vn4c')
 s.wire('CW7', '5f', 'vp4')
-s.write(sys.argv[1]+'/euplo_bias.sch','euplo_bias: bias mirrors from ib50 and ib4 (generated by xschem/gen/euplo_bias.py)')
+s.write(sys.argv[1]+'/euplo_bias.sch','euplo_bias: bias mirrors from ib50 (generated by xschem/gen/euplo_bias.py)')
 sym(sys.argv[1]+'/euplo_bias.sym', ports)

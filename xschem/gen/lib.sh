@@ -51,3 +51,13 @@ mim() {
   printf 'C {lab_pin.sym} %s %s 0 0 {name=l_%s_c1 lab=%s}\n' "$2" $(($3 + 30)) "$1" "$7"
   printf 'T {%s} %s %s 0 0 0.15 0.15 {}\n' "$8" $(($2 + 20)) $(($3 + 36))
 }
+
+# res141 NAME X Y L P M BULK REASON  (res_high_po of the drawn width 1.41 um, one segment)
+res141() {
+  printf 'C {sky130_fd_pr/res_high_po_1p41.sym} %s %s 0 0 {name=%s L=%s model=res_high_po_1p41 spiceprefix=X mult=1}\n' "$2" "$3" "$1" "$4"
+  printf 'C {lab_pin.sym} %s %s 0 0 {name=l_%s_p lab=%s}\n' "$2" $(($3 - 30)) "$1" "$5"
+  printf 'C {lab_pin.sym} %s %s 0 0 {name=l_%s_m lab=%s}\n' "$2" $(($3 + 30)) "$1" "$6"
+  printf 'C {lab_pin.sym} %s %s 0 0 {name=l_%s_b lab=%s}\n' $(($2 - 20)) "$3" "$1" "$7"
+  [ -n "$8" ] && printf 'T {%s} %s %s 0 0 0.15 0.15 {}\n' "$8" $(($2 + 20)) $(($3 + 36))
+  return 0
+}
