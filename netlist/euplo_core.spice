@@ -51,8 +51,4 @@ XMDFF mdf vn vss vss sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad='int((nf+1)/2) * W
 XCR50 r50 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=25 MF=1 m=1
 XCR5 r5 vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=1
 
-* estimated wire loads
-CWR replica vss 5f
-CWD dump vss 5f
-CWS s vss 10f
 .ends

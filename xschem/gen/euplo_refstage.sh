@@ -80,8 +80,3 @@ mos M5K nfet_01v8 0 1500 20 0.5 2 b vnc b5 vss "cascode: every loop device at on
 mos M5A nfet_01v8 200 1500 500 1 10 b5 g5 vss vss "loop diode, 3 x W/L 500: 0.4 nA/sq at 10 uA, 1500 um2 for 0.3 % of ratio"
 mos M5B nfet_01v8 400 1500 500 1 10 b5 g5 vss vss "loop diode"
 mos M5C nfet_01v8 600 1500 500 1 10 b5 g5 vss vss "loop diode"
-
-# estimated wire loads
-wire CW1 1400 0 5f in vss "estimated wire load"
-wire CW2 1400 300 5f ib2 vss "estimated wire load"
-wire CW3 1400 1500 10f g5 vss "estimated wire load"
