@@ -3,16 +3,14 @@ euplo_bias: mirror currents, ratio, compliance and supply current
 vdd vdd 0 {vdd}
 iib50 0 ib50 50n
 rib50 ib50 0 1g
-iib4 0 ib4 200n
-rib4 ib4 0 1g
-xbias vdd 0 ib50 ib4 r50 r5 cal50 dacref vn4 vn4c vp4 euplo_bias
+xbias vdd 0 ib50 r50 r5 cal50 dacref vn4 vn4c vp4 euplo_bias
 * Load: every output on node lo (0.9 V, swept 0.5 to 1.4 V)
 vlo lo 0 0.9
 vr50 r50 lo 0
 vr5 r5 lo 0
 vcal cal50 lo 0
 vdref lo dacref 0
-* Ib4 copies as the other cells draw them: nMOS unit under its cascode, pMOS unit
+* vn4 and vp4 units as the other cells draw them: nMOS unit under its cascode, pMOS unit
 xcn1 ncp vn4c ncs 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcn2 ncs vn4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vn4cp lo ncp 0
@@ -22,7 +20,6 @@ vp4cp pcp lo 0
 set num_threads=1
 op
 let iin50 = 50e-9 - v(ib50)/1e9
-let iin4 = 200e-9 - v(ib4)/1e9
 let r50 = i(vr50)*1e9
 let r5 = i(vr5)*1e9
 let ratio = i(vr50)/i(vr5)
@@ -30,7 +27,6 @@ let cal = i(vcal)*1e9
 let calerr = 100*(i(vcal)/iin50 - 1)
 let dref = i(vdref)*1e9
 let n4 = i(vn4cp)*1e9
-let n4err = 100*(i(vn4cp)/iin4 - 1)
 let p4 = i(vp4cp)*1e9
 let idd = -i(vdd)*1e6
 echo "ib50_in_na = $&iin50"
@@ -40,11 +36,9 @@ echo "ratio = $&ratio"
 echo "cal50_na = $&cal"
 echo "cal50_err_pct = $&calerr"
 echo "dacref_na = $&dref"
-echo "ib4_copy_na = $&n4"
-echo "ib4_copy_err_pct = $&n4err"
+echo "vn4_unit_na = $&n4"
 echo "vp4_copy_na = $&p4"
 echo "idd_ua = $&idd"
-echo "v_n4s = $&v(xbias.n4s)"
 echo "v_vn4c = $&v(vn4c)"
 echo "v_vp50 = $&v(xbias.vp50)"
 echo "v_vp4 = $&v(vp4)"
@@ -67,6 +61,6 @@ let dn4 = 100*(n4b/n4a - 1)
 echo "ratio_swing_pct = $&dratio"
 echo "r50_swing_pct = $&dr50"
 echo "cal50_swing_pct = $&dcal"
-echo "ib4_copy_swing_pct = $&dn4"
+echo "vn4_unit_swing_pct = $&dn4"
 .endc
 .end

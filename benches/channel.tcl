@@ -23,22 +23,55 @@ set dir [need SIGNOFF_DIR]
 set vdd [need SIGNOFF_VDD]
 
 # Start a deck: models, cells, the analog top and the fixture
-proc deck_start {title {skew 0}} {
+proc deck_start {title {skew 0} {meters 0}} {
     global header netlist root
     set top ".include $root/netlist/euplo_afe.spice"
-    if {$skew != 0} {
-        # move the correct trim code by skew LSB: a known current into the Ib2 node of a copy of the top
+    if {$skew != 0 || $meters} {
         set in [open $root/netlist/euplo_afe.spice]
         set top [read $in]
         close $in
+    }
+    if {$skew != 0} {
+        # move the correct trim code by skew LSB: a known current into the Ib2 node of a copy of the top
         set amps [expr {$skew * 62.5e-12}]
         if {![regsub {(?n)^\.ends} $top "iskew vdd ib2 dc $amps\n.ends" top]} {
             puts stderr "channel: no .ends in netlist/euplo_afe.spice"
             exit 1
         }
     }
+    if {$meters} {
+        # 0 V ammeters on the nets between the blocks of the gain path, in a copy of the top
+        set lines {}
+        foreach {pattern with} {
+            {^(xbias \S+ \S+ \S+) r50 r5 cal50 } {\1 r50m r5m cal50m }
+            {^(xnorm \S+ \S+) nc nd } {\1 ncm ndm }
+            {^(xcmp \S+ \S+ \S+) ne } {\1 nem }
+        } {
+            if {![regsub -line $pattern $top $with top]} {
+                puts stderr "channel: netlist/euplo_afe.spice has no line like '$pattern'"
+                exit 1
+            }
+        }
+        set meters "vmr50 r50m r50 0\nvmr5 r5m r5 0\nvmcal cal50m cal50 0\nvmnc nc ncm 0\nvmnd nd ndm 0\nvmne ne nem 0\n.ends"
+        regsub {(?n)^\.ends} $top $meters top
+    }
     return [join [list "* $title" ".include $header" ".include $netlist" $top \
         ".include $root/benches/fixture.inc" ""] \n]
+}
+
+# The drawn core is flat when extracted (x1/n becomes x1_n); name its inner nets either way
+set flat_core [expr {![regexp -nocase -line {^\.subckt\s+euplo_stage\s} [read [set in [open $netlist]]]]}]
+close $in
+proc inner {stage node} {
+    global flat_core
+    if {$flat_core} {
+        return xdut.xcore.${stage}_$node
+    }
+    return xdut.xcore.$stage.$node
+}
+# The stages' g5 nets as the core names them
+proc core_net {stage node} {
+    return xdut.xcore.[dict get {xin g5in xref g5ref} $stage]
 }
 
 # Skew of the correct trim code in LSB, from the row's conditions (cal bench only)
@@ -153,8 +186,8 @@ proc break_node {cells cell node file} {
 }
 
 # Control lines of the trim search: the SAR of the logic, run as DC operating points with cal = 1
-proc search_lines {{after_reset ""}} {
-    return [string map [list AFTER $after_reset] {
+proc search_lines {{after_reset ""} {after_op ""}} {
+    return [string map [list AFTER $after_reset PRINT $after_op] {
 set code = 0
 set bit = 32
 alterparam calon = 1
@@ -166,6 +199,7 @@ repeat 6
   reset
   AFTER
   op
+  PRINT
   let decision = v(cmp)
   let half = v(vdd)/2
   if decision > half
@@ -203,12 +237,30 @@ set control_start ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecna
 
 switch -- $mode {
     intercept {
-        # precalibration sweep at code 32, then the search and the sweep at its code
-        set text [deck_start "Euplo intercept"]
+        # precalibration sweep at code 32, then the search and the sweep at its code; then each group
+        # of the gain path as a ratio, from ammeters between the blocks
+        set text [deck_start "Euplo intercept" 0 1]
         append text $sweep_source
         append text "$control_start\nalterparam code = 32\n[sweep_lines $dir/precal.dat]"
         append text [search_lines]
-        append text "alterparam code = \$code\n[sweep_lines $dir/final.dat]\n.endc"
+        append text "alterparam code = \$code\n[sweep_lines $dir/final.dat]\n"
+        append text {alterparam calon = 0
+alterparam cmpon = 1
+reset
+alter vsw dc = 6.9897
+op
+let out_ratio_pct = 100*(-i(vadc)/v.xdut.vmnc#branch - 1)
+let copy_ratio_pct = 100*(v.xdut.vmne#branch/v.xdut.vmnd#branch - 1)
+let n_ratio_pct = 100*(v.xdut.vmr50#branch/v.xdut.vmr5#branch/10 - 1)
+let cal_ratio_pct = 100*(v.xdut.vmcal#branch/(50e-9 + (v(vdd) - v(ib50))/1e9) - 1)
+let nc50 = v.xdut.vmnc#branch
+let nd50 = v.xdut.vmnd#branch
+print out_ratio_pct copy_ratio_pct n_ratio_pct cal_ratio_pct nc50 nd50
+alter vsw dc = 30
+op
+let nc10u = v.xdut.vmnc#branch
+print nc10u
+.endc}
         set log [simulate intercept $text]
         set code [value $log code]
         set ib2 [expr {3e-9 + $code * 62.5e-12}]
@@ -221,6 +273,12 @@ switch -- $mode {
         puts "precal_db = $precal_db"
         puts $final
         puts "residual_lsb = [expr {$residual_db / $lsb_db}]"
+        foreach name {out_ratio_pct copy_ratio_pct n_ratio_pct cal_ratio_pct} {
+            puts "$name = [value $log $name]"
+        }
+        # the core's gain: NC's current from 50 nA to 10 uA against ND's, over ln(200)/ln(10)
+        set gain [expr {([value $log nc10u] - [value $log nc50]) / [value $log nd50] / (log(200) / log(10))}]
+        puts "core_gain_pct = [expr {100 * ($gain - 1)}]"
     }
     conformity {
         set text [deck_start "Euplo conformity"]
@@ -246,12 +304,21 @@ switch -- $mode {
         puts [measure slope_tc.tcl $dir/t27.dat $dir/t0.dat $dir/t70.dat 1 2]
     }
     cal {
-        # the SAR's code against the DC search's, then the logic's own run from en
+        # the SAR's code against the DC search's, then the logic's own run from en; the Ib2 node's
+        # voltage at each decision against its settled value at the same trial code
         set text [deck_start "Euplo trim search" $skew]
         append text $sweep_source
-        append text "$control_start\n[search_lines]\n.endc"
-        set search [value [simulate search $text] code]
+        append text "$control_start\n[search_lines {} {echo "trial_ib2 = $&v(xdut.ib2)"}]\n.endc"
+        set log [simulate search $text]
+        set search [value $log code]
+        set settled [regexp -all -inline -line {^trial_ib2 = (\S+)} $log]
+        if {[llength $settled] != 12} {
+            puts stderr "channel: the search printed [expr {[llength $settled] / 2}] trial voltages, not 6"
+            exit 1
+        }
 
+        # decisions fall on the clock edges E4 to E9, 90 us to 190 us with en at 20 us
+        set decisions {90e-6 110e-6 130e-6 150e-6 170e-6 190e-6}
         set text [deck_start "Euplo calibration with the logic" $skew]
         append text [logic_lines 20u]
         append text "ipd ph pd dc 10n\n"
@@ -260,13 +327,29 @@ switch -- $mode {
         foreach bit {0 1 2 3 4 5} {
             append text "meas tran d$bit find v(d$bit) at=225u\n"
         }
-        append text "meas tran ib2n find v(xdut.ib2) at=225u\n.endc"
+        foreach t $decisions k {1 2 3 4 5 6} {
+            append text "meas tran vib2_$k find v(xdut.ib2) at=[expr {$t - 0.2e-6}]\n"
+        }
+        append text ".endc"
         set log [simulate cal $text]
         set code 0
         foreach bit {0 1 2 3 4 5} {
             if {[value $log d$bit] > $vdd / 2} {
                 incr code [expr {1 << $bit}]
             }
+        }
+
+        # one LSB of the Ib2 node in volts, from the first two settled trials, 16 LSB apart
+        set lsb_v [expr {abs([lindex $settled 3] - [lindex $settled 1]) / 16.0}]
+        if {$lsb_v <= 0} {
+            puts stderr "channel: the Ib2 node did not move between the first two trials"
+            exit 1
+        }
+        set worst 0
+        foreach k {1 2 3 4 5 6} {
+            set error [expr {([value $log vib2_$k] - [lindex $settled [expr {2 * $k - 1}]]) / $lsb_v}]
+            puts stderr "channel: decision $k, Ib2 node [format %.3f $error] LSB from its settled value"
+            puts "settle_lsb = $error"
         }
         puts "done_us = [expr {([value $log tdone] - 20e-6) * 1e6}]"
         puts "skew_lsb = $skew"
@@ -379,9 +462,14 @@ switch -- $mode {
         }
     }
     oppoint {
-        # every log device's Vds less 4 UT, at Iin = 10 nA and codes 0 and 32 (the DR1 case)
+        # every log device's Vds less 4 UT at Iin = 10 nA, codes 0 and 32 (the DR1 case), and the
+        # floating pairs' Vsd less 4 UT at 10 uA, codes 0 and 63 (least headroom)
         set temp [need SIGNOFF_TEMP]
         set four_ut [expr {4 * 1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+        set pairs {}
+        foreach stage {xin xref} {
+            lappend pairs ${stage}_m1 [inner $stage a] [inner $stage d1] ${stage}_m2 [inner $stage b] [core_net $stage g5]
+        }
         set text [deck_start "Euplo log devices' drain voltage"]
         append text "vsup vdd 0 {vdd}\nipd ph pd dc 10n\n.include $root/benches/static.inc\n$control_start\n"
         foreach code {0 32} {
@@ -390,12 +478,26 @@ switch -- $mode {
                 append text "let v_${node}_$code = v(xdut.$node)\nprint v_${node}_$code\n"
             }
         }
+        append text "alter ipd dc = 10u\n"
+        foreach code {0 63} {
+            append text "alterparam code = $code\nreset\nop\n"
+            foreach {name source drain} $pairs {
+                append text "let v_${name}_$code = v($source) - v($drain)\nprint v_${name}_$code\n"
+            }
+        }
         append text ".endc"
         set log [simulate oppoint $text]
         foreach code {0 32} {
             foreach node {stage ib2 r50 r5 replica dump} {
                 set margin [expr {[value $log v_${node}_$code] - $four_ut}]
-                puts stderr "channel: code $code, log device on $node: Vds - 4 UT = $margin V"
+                puts stderr "channel: 10 nA, code $code, log device on $node: Vds - 4 UT = $margin V"
+                puts "vds_margin_v = $margin"
+            }
+        }
+        foreach code {0 63} {
+            foreach {name source drain} $pairs {
+                set margin [expr {[value $log v_${name}_$code] - $four_ut}]
+                puts stderr "channel: 10 uA, code $code, $name: Vsd - 4 UT = $margin V"
                 puts "vds_margin_v = $margin"
             }
         }
