@@ -3,7 +3,9 @@ euplo_bias: mirror currents, ratio, compliance and supply current
 vdd vdd 0 {vdd}
 iib50 0 ib50 50n
 rib50 ib50 0 1g
-xbias vdd 0 ib50 r50 r5 cal50 dacref vn4 vn4c vp4 euplo_bias
+iib3 0 ib3 2u
+rib3 ib3 0 1g
+xbias vdd 0 ib50 ib3 r50 r5 cal50 dacref vn4 vn4c vp4 euplo_bias
 * Load: every output on node lo (0.9 V, swept 0.5 to 1.4 V)
 vlo lo 0 0.9
 vr50 r50 lo 0

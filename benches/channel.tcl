@@ -413,17 +413,18 @@ print nc10u
                 append text "meas tran d$bit find v(d$bit) at=335u\n"
             }
             append text ".endc"
-            set log [simulate calsim_$case $text 0]
-            if {$log eq ""} {
-                puts stderr "channel: the supply-ramp case with en $case did not simulate; code_diff_lsb is not printed"
-                break
-            }
+            set log [simulate calsim_$case $text]
             dict set codes $case [code_of $log]
         }
-        if {[dict size $codes] == 2} {
-            puts "code_ramp_late = [dict get $codes late]"
-            puts "code_ramp_with_vdd = [dict get $codes with_vdd]"
-            puts "code_diff_lsb = [expr {[dict get $codes with_vdd] - [dict get $codes late]}]"
+        # each against the DC trim search on the settled supply
+        set text [deck_start "Euplo trim search, settled supply"]
+        append text $sweep_source
+        append text "$control_start\n[search_lines]\n.endc"
+        set search [expr {int([value [simulate calsim_search $text] code])}]
+        puts "search_code = $search"
+        foreach case {late with_vdd} {
+            puts "code_ramp_$case = [dict get $codes $case]"
+            puts "ramp_err_lsb = [expr {[dict get $codes $case] - $search}]"
         }
     }
     badinput {

@@ -1,11 +1,12 @@
 * Euplo bench fixture
 
-* bias currents through 1 G of source impedance
-ib50 vdd ib50 50n
+* bias currents through 1 G of source impedance; each source runs from vdd and, as a transistor
+* source would, gives out within about 100 mV of it, so no pin is pushed above the supply at power-up
+bib50 vdd ib50 i = 50n * (1 - exp(-max(v(vdd) - v(ib50), 0) / 25m))
 rb50 vdd ib50 1g
-ib3 vdd ib3 2u
+bib3 vdd ib3 i = 2u * (1 - exp(-max(v(vdd) - v(ib3), 0) / 25m))
 rb3 vdd ib3 1g
-ib4 vdd ib4 200n
+bib4 vdd ib4 i = 200n * (1 - exp(-max(v(vdd) - v(ib4), 0) / 25m))
 rb4 vdd ib4 1g
 
 * photodiode: 2 pF, fed from its own bias so that vdd carries no signal current; the bench's

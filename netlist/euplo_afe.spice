@@ -3,8 +3,8 @@
 * The leaf cells come from their schematics (build/xschem); this level only wires them.
 .subckt euplo_afe vdd vss iin iout ib50 ib3 ib4 d0 d1 d2 d3 d4 d5 cal cmp_en cmp
 
-* bias mirrors from the bench's 50 nA
-xbias vdd vss ib50 r50 r5 cal50 dacref vn4 vn4c vp4 euplo_bias
+* bias mirrors from the bench's 50 nA and 2 uA
+xbias vdd vss ib50 ib3 r50 r5 cal50 dacref vn4 vn4c vp4 euplo_bias
 
 * input switches: photodiode or cal source into the stage
 xsw vdd vss cal iin cal50 stage replica outn iout cmpin euplo_calsw
@@ -17,7 +17,7 @@ xcore vdd vss stage ib2 dump replica r50 r5 nc nd ne s vn4 vn4 euplo_core
 xdac vdd vss dacref d0 d1 d2 d3 d4 d5 cal ib2 dump euplo_dac
 
 * normalizing loop's feedback and output mirror; the bench's Ib4 flows into ND
-xnorm vdd vss nc nd s ib3 ib4 vn4 outn euplo_norm
+xnorm vdd vss nc nd s ib4 vn4 outn euplo_norm
 
 * comparator against NE, the core's copy of Ib4
 xcmp vdd vss cmpin ne vn4 cmp_en cmp euplo_cmp

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 180 {}
-L 4 80 180 -80 180 {}
-L 4 -80 180 -80 -20 {}
+L 4 80 -20 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 -20 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
-T {@name} -60 185 0 0 0.3 0.3 {}
+T {@name} -60 165 0 0 0.3 0.3 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -29,14 +29,11 @@ L 7 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=s dir=inout}
 T {s} -75 74 0 0 0.2 0.2 {}
 L 7 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=ib3 dir=inout}
-T {ib3} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=ib4 dir=inout}
+T {ib4} -75 94 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=ib4 dir=inout}
-T {ib4} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vn4 dir=in}
+T {vn4} -75 114 0 0 0.2 0.2 {}
 L 7 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=vn4c dir=in}
-T {vn4c} -75 134 0 0 0.2 0.2 {}
-L 7 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=outn dir=inout}
-T {outn} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=outn dir=inout}
+T {outn} -75 134 0 0 0.2 0.2 {}

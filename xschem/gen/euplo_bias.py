@@ -2,17 +2,21 @@
 import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schgen import Sch, sym
 s = Sch()
-ports = [('vdd','inout'),('vss','inout'),('ib50','in'),('r50','out'),('r5','out'),
+ports = [('vdd','inout'),('vss','inout'),('ib50','in'),('ib3','in'),('r50','out'),('r5','out'),
          ('cal50','out'),('dacref','inout'),('vn4','out'),('vn4c','out'),('vp4','out')]
 kinds = {'in':'ipin','out':'opin','inout':'iopin'}
 for nm,d in ports: s.pin(kinds[d], nm)
 # ib50 reference: four W=1 L=16 units in series at 50 nA, so one unit on its gate carries 200 nA (vn4)
-s.mos('n','M8',1,8,'ib50','vn4c','n50s','vss','ib50 reference cascode, W/L 1/4 of W=1 L=2 at 1/4 current')
+# the pin is the stack's gate and drain, so it conducts before vdd is up
 for i in range(4):
-    d = 'n50s' if i==0 else f'n50a{i}'
+    d = 'ib50' if i==0 else f'n50a{i}'
     src = 'vss' if i==3 else f'n50a{i+1}'
-    s.mos('n',f'M{9+i}',1,16,d,'ib50',src,'vss','ib50 reference, 4 x W=1 L=16: a single unit on its gate carries 200 nA' if i==0 else 'ib50 reference, series unit')
-s.res('R1', 0.35, 2, 'ib50', 'vn4', 'vss', 'isolates the ib50 pin from the vn4 gate line; no DC current')
+    s.mos('n',f'M{9+i}',1,16,d,'ib50',src,'vss','ib50 reference diode, 4 x W=1 L=16, no cascode: its gate feeds only the ten copies below' if i==0 else 'ib50 reference, series unit')
+s.newrow()
+# vn4 from the bench's 2 uA: ten W=1 L=16 units, 200 nA each; 2 uA charges the chip's vn4 gates in a few us
+for k in range(10):
+    s.mos('n',f'MV{k}',1,16,'ib3','ib3','vss','vss','ib3 diode, unit %d of 10: each vn4 unit then carries 200 nA' % (k+1) if k==0 else None)
+s.res('R1', 0.35, 2, 'ib3', 'vn4', 'vss', 'isolates the ib3 pin from the vn4 gate line; no DC current')
 s.newrow()
 # vn4c: a vp4 unit into a long diode, sets the cascodes' gates
 s.mos('p','M3',1,8,'vn4c','vp4','vdd','vdd','vp4 unit copy: 200 nA into the vn4c diode')
@@ -23,27 +27,29 @@ s.newrow()
 s.mos('p','M6',1,8,'vp4','vp4','vdd','vdd','vp4 diode, unit W=1 L=8 at 200 nA')
 s.mos('n','M7',1,16,'vp4','vn4','vss','vss','vn4 unit into the vp4 diode')
 s.newrow()
-# 50 nA sink into the PMOS diode, the ib50 reference's own stack
-s.mos('n','M13',1,8,'vp50','vn4c','m50s','vss','cascode of the ib50 copy into the PMOS diode')
-for i in range(4):
-    d = 'm50s' if i==0 else f'm50a{i}'
-    src = 'vss' if i==3 else f'm50a{i+1}'
-    s.mos('n',f'M{14+i}',1,16,d,'ib50',src,'vss','ib50 copy, same stack as the reference: 64 um2, 0.4 % against it' if i==0 else 'ib50 copy, series unit')
-s.newrow()
-# PMOS side: one 50 nA unit everywhere, 4 x W=4.2 L=16 under its own cascode W=5 L=0.5 gated at the
-# diode node; the legs differ only by how many units they repeat
-n = 18
+# 500 nA into the PMOS diode: ten copies of the ib50 stack, so the diode line charges in tens of us
+n = 13
+for k in range(10):
+    s.mos('n',f'M{n}',1,8,'vp50','vn4c',f'm50s{k}','vss','cascode of an ib50 copy into the PMOS diode' if k==0 else None); n += 1
+    for i in range(4):
+        d = f'm50s{k}' if i==0 else f'm50a{k}_{i}'
+        src = 'vss' if i==3 else f'm50a{k}_{i+1}'
+        s.mos('n',f'M{n}',1,16,d,'ib50',src,'vss','ib50 copy, same stack as the reference: 64 um2, 0.4 % against it' if (k==0 and i==0) else None); n += 1
+    s.newrow()
+# PMOS side: one 50 nA unit everywhere, 3 x W=1.6 L=19 (Vov about 0.3 V, 91 um2: 0.45 % of sigma) under
+# its own cascode gated at the diode node; the legs differ only by how many units they repeat
 def unit(tag, out, reason, creason):
     global n
-    s.mos('p',f'M{n}',5,0.5,out,'vp50',f'{tag}d','vdd',creason); n += 1
-    for i in range(4):
+    s.mos('p',f'M{n}',2,0.5,out,'vp50',f'{tag}d','vdd',creason); n += 1
+    for i in range(3):
         src = 'vdd' if i==0 else f'{tag}{i}'
-        d = f'{tag}d' if i==3 else f'{tag}{i+1}'
-        s.mos('p',f'M{n}',4.2,16,d,'vp50',src,'vdd',reason if i==0 else None); n += 1
-unit('pd_', 'vp50', '50 nA diode: 4 x W=4.2 L=16, 270 um2, 0.4 % of sigma against each unit',
-     'unit cascode, wide and short: holds the unit at vdd - Vdsat')
-s.newrow()
-unit('pc_', 'cal50', 'cal source, one unit as the diode: 50 nA = N*Ib2', 'cal cascode: output 0.3 to 1.3 V')
+        d = f'{tag}d' if i==2 else f'{tag}{i+1}'
+        s.mos('p',f'M{n}',1.6,19,d,'vp50',src,'vdd',reason if i==0 else None); n += 1
+for k in range(10):
+    unit(f'pd{k}_', 'vp50', f'500 nA diode, unit {k+1} of 10: 3 x W=1.6 L=19 at 50 nA' if k==0 else f'500 nA diode, unit {k+1} of 10',
+         'unit cascode, wide and short: holds the unit at vdd - Vdsat' if k==0 else None)
+    s.newrow()
+unit('pc_', 'cal50', 'cal source, one unit: 50 nA = N*Ib2', 'cal cascode: output 0.3 to 1.2 V')
 s.newrow()
 unit('p5_', 'r5', 'reference stage, 50 nA side: one unit', 'r5 cascode, as every unit')
 s.newrow()

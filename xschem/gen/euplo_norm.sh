@@ -10,19 +10,17 @@ pin iopin vss -400 -160
 pin iopin nc -400 -120
 pin iopin nd -400 -80
 pin iopin s -400 -40
-pin iopin ib3 -400 0
-pin iopin ib4 -400 40
-pin ipin vn4c -400 80
-pin iopin outn -400 120
+pin iopin ib4 -400 0
+pin ipin vn4 -400 40
+pin iopin outn -400 80
 
-# PMOS cascode bias from Ib3
-mos M3D nfet_01v8 0 -600 4 4 1 ib3 ib3 vss vss "takes the bench's 2 uA"
-mos M3C nfet_01v8 200 -600 1 4 1 vcp ib3 vss vss "a quarter of Ib3 through MB"
-mos MB pfet_01v8 400 -600 1 4 1 vcp vcp vdd vdd "narrow diode: cascode gates about 1.1 V below vdd"
+# PMOS cascode bias from a vn4 unit
+mos MBN nfet_01v8 0 -600 1 16 1 vcp vn4 vss vss "one vn4 unit: 200 nA through MB"
+mos MB pfet_01v8 200 -600 1 8 1 vcp vcp vdd vdd "narrow diode: cascode gates about 1.1 V below vdd"
 
 # cascodes of the loop's NC and ND: both drains, and the stages' M5 drains, at one voltage
-mos NCC nfet_01v8 0 0 20 0.5 2 no vn4c nc vss "cascode of NC, as each stage's M5K"
-mos NDC nfet_01v8 200 0 20 0.5 2 ib4 vn4c nd vss "cascode of ND, equal to NCC; the bench's Ib4 flows straight in"
+mos NCC nfet_01v8 0 0 20 0.5 2 no vn4 nc vss "cascode of NC, as each stage's M5K"
+mos NDC nfet_01v8 200 0 20 0.5 2 ib4 vn4 nd vss "cascode of ND, equal to NCC; the bench's Ib4 flows straight in"
 
 # loop feedback: the bench's Ib4 into ND, NF sinks the common source
 mos NF nfet_01v8 400 0 10 0.5 2 s ib4 vss vss "triode sink of s: s sits 5 to 20 mV above vss over corners"
