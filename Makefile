@@ -4,7 +4,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD      := build
-LEAVES     := euplo_stage euplo_norm euplo_dac euplo_cmp euplo_calsw euplo_bias
+LEAVES     := euplo_stage euplo_refstage euplo_norm euplo_dac euplo_cmp euplo_calsw euplo_bias
 CORNER     ?= ss_cold
 T          ?=
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -24,7 +24,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # the core is the SPICE level above two log stages
-$(BUILD)/xschem/euplo_core.spice: netlist/euplo_core.spice $(BUILD)/xschem/euplo_stage.spice
+$(BUILD)/xschem/euplo_core.spice: netlist/euplo_core.spice $(BUILD)/xschem/euplo_stage.spice $(BUILD)/xschem/euplo_refstage.spice
 	cat $^ > $@
 
 netlists: $(LEAF_NETLISTS) $(BUILD)/xschem/euplo_core.spice
@@ -70,7 +70,7 @@ cal-sim: netlists cosim
 tcltest:
 	tclsh tests/all.tcl
 
-test: netlists cosim tcltest
+test: netlists cosim core-layout tcltest
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -86,6 +86,12 @@ plots:
 
 # type out the generated schematics again from xschem/gen
 schematics:
-	for cell in stage norm calsw cmp; do bash xschem/gen/euplo_$$cell.sh > xschem/euplo_$$cell.sch; done
+	for cell in stage refstage norm calsw cmp; do bash xschem/gen/euplo_$$cell.sh > xschem/euplo_$$cell.sch; done
 	python3 xschem/gen/euplo_bias.py xschem
 	python3 xschem/gen/euplo_dac.py xschem
+
+# draw the core with layout/euplo_core.tcl, then DRC in Magic and KLayout, LVS in netgen
+# and a capacitance-only extraction, all under build/layout
+.PHONY: core-layout
+core-layout: $(BUILD)/xschem/euplo_core.spice
+	PDK_ROOT=$(PDK_ROOT) tclsh layout/flow.tcl

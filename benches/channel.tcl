@@ -43,9 +43,9 @@ proc deck_start {title {skew 0} {meters 0}} {
         # 0 V ammeters on the nets between the blocks of the gain path, in a copy of the top
         set lines {}
         foreach {pattern with} {
-            {^(xbias \S+ \S+ \S+) r50 r5 cal50 } {\1 r50m r5m cal50m }
-            {^(xnorm \S+ \S+) nc nd } {\1 ncm ndm }
-            {^(xcmp \S+ \S+ \S+) ne } {\1 nem }
+            {^(xbias .*) r50 r5 cal50 } {\1 r50m r5m cal50m }
+            {^(xnorm .*) nc nd } {\1 ncm ndm }
+            {^(xcmp .*) ne } {\1 nem }
         } {
             if {![regsub -line $pattern $top $with top]} {
                 puts stderr "channel: netlist/euplo_afe.spice has no line like '$pattern'"

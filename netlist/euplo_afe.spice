@@ -14,7 +14,7 @@ xsw vdd vss cal iin cal50 stage replica outn iout cmpin euplo_calsw
 xcore vdd vss stage ib2 dump replica r50 r5 nc nd ne s vn4 vn4 euplo_core
 
 * trim DAC for the input stage's Ib2
-xdac vdd vss dacref d0 d1 d2 d3 d4 d5 cal ib2 dump euplo_dac
+xdac vdd vss dacref d0 d1 d2 d3 d4 d5 cal ib2 dump vn4 euplo_dac
 
 * normalizing loop's feedback and output mirror; the bench's Ib4 flows into ND
 xnorm vdd vss nc nd s ib4 vn4 outn euplo_norm

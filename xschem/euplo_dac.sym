@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -100 -20 100 480 {}
+B 4 -100 -20 100 520 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=vdd dir=inout}
 L 4 -120 20 -100 20 {}
 T {vdd} -95 14 0 0 0.15 0.15 {}
@@ -44,5 +44,8 @@ T {out} -95 414 0 0 0.15 0.15 {}
 B 5 -122.5 457.5 -117.5 462.5 {name=dump dir=inout}
 L 4 -120 460 -100 460 {}
 T {dump} -95 454 0 0 0.15 0.15 {}
+B 5 -122.5 497.5 -117.5 502.5 {name=vn4 dir=in}
+L 4 -120 500 -100 500 {}
+T {vn4} -95 494 0 0 0.15 0.15 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}

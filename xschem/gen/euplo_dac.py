@@ -1,64 +1,110 @@
 # Types out xschem/euplo_dac.sch and .sym from a device list
 import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from schgen import Sch, sym
+from schgen import Sch, sym, MOS_T
+# unit U (pfet, W=4 L=6, 24 um2): sigma(VT) 1.2 mV, gm/Id about 26/V, so about 3.1% a unit; a segment
+# boundary (8 U against 7 U) has sigma(DNL) about 0.12 LSB. Its gate-to-drain transcapacitance (about
+# 4 pF/A of gm, a right-half-plane zero near 60 kHz in the follower loop) is what limits the loop's speed.
+WU, LU = 4, 6
+WC, LC = 1, 1
 s = Sch()
 ports = [('vdd','inout'),('vss','inout'),('iref','inout')] + [(f'd{i}','in') for i in range(6)] + \
-        [('cal','in'),('out','out'),('dump','inout')]
+        [('cal','in'),('out','out'),('dump','inout'),('vn4','in')]
 kinds = {'in':'ipin','out':'opin','inout':'iopin'}
 for nm,d in ports: s.pin(kinds[d], nm)
 n = 1
-def dev(*a, **k):
+def dev(typ, W, L, d, g, src, b, reason=None, name=None):
     global n
-    s.mos(*a, **k); n += 1
-# unit D = pfet W=0.42 L=8 at 2u = 62.5 pA (1 LSB), 1u = 31.25 pA: bits weighted by parallel D only,
-# since series stacks of D carry well above 1/s in weak inversion
-def half(tag, drain, reason):
-    dev('p', f'M{n}', 0.42, 16, drain, 'iref', 'vdd', 'vdd', reason)
-def stack(tag, drain, series, reason):
-    for i in range(series):
-        src = 'vdd' if i==0 else f'{tag}{i}'
-        d = drain if i==series-1 else f'{tag}{i+1}'
-        dev('p', f'M{n}', 0.42, 8, d, 'iref', src, 'vdd', reason if i==0 else None)
-def casc(tag, nd, drain, reason):
-    # cascode at one density for every branch: low-Vt W=1 L=1 per D, gate on iref
-    # low-Vt pfet: its Vsg sits about 0.3 V under that of D, which leaves D saturated
-    if nd >= 1:
-        dev('pl', f'M{n}', nd, 1, drain, 'iref', f'{tag}s', 'vdd', reason)
+    nm = name or f'M{n}'
+    if typ == 'nl':
+        # low-Vt nfet, placed and labelled as schgen places the others
+        x, y = s._pos()
+        s.items.append(MOS_T.format(m='nfet_01v8_lvt', x=x, y=y, name=nm, W=W, L=L))
+        s.label(x+20, y-30, d); s.label(x-20, y, g); s.label(x+20, y+30, src); s.label(x+20, y, b)
+        s._reason(x, y, reason)
     else:
-        dev('pl', f'M{n}', 0.5, 1, drain, 'iref', f'{tag}s', 'vdd', reason)
-# reference: 80 D in parallel, cascode diode-connected with them (drain = gate = iref)
-casc('r', 80, 'iref', 'reference cascode, low-Vt: holds every D at the same Vsd, about 0.3 V')
-for k in range(80):
-    stack(f'r{k}_', 'rs', 1, 'reference, 80 x D (W=0.42 L=8): 5 nA = 160u' if k==0 else None)
+        s.mos(typ, nm, W, L, d, g, src, b, reason)
+    n += 1
+def g4(x): return float('%.4g' % x)
+# unit U = pfet W=WU L=LU at 62.5 pA (1 LSB); every weight is a parallel count of U, all gates on g
+def units(count, drain, reason):
+    for k in range(count):
+        dev('p', WU, LU, drain, 'g', 'vdd', 'vdd', reason if k == 0 else None)
+def half(tag, drain, reason):
+    # half LSB: two U in series (an error of a few pA does no harm here)
+    dev('p', WU, LU, f'{tag}m', 'g', 'vdd', 'vdd', reason)
+    dev('p', WU, LU, drain, 'g', f'{tag}m', 'vdd', 'half LSB: lower U of the series pair')
+def casc(nd, drain, src, reason, name=None):
+    # low-Vt cascode, W=WC per U, gate on g: its Vsg sits about 0.3 V under that of U
+    dev('pl', g4(WC*nd), LC, drain, 'g', src, 'vdd', reason, name)
+# reference: 80 U straight into X (no cascode: its pole would sit inside the follower loop)
+units(80, 'xa', f'reference, 80 x U (W={WU} L={LU}): 5 nA = 80 LSB; its drain X closes the loop through the follower')
 s.newrow()
-# fixed part 95u = 47 D + 1u, always on
-casc('f', 47, 'out', 'fixed-part cascode, same density')
-for k in range(47):
-    stack(f'f{k}_', 'fs', 1, 'fixed 94u: 47 x D in parallel' if k==0 else None)
+# fixed part 47.5 LSB, always on, through its cascode into out
+casc(47, 'out', 'fs', 'fixed-part cascode, same density, drain on out', name='MFC')
+units(47, 'fs', 'fixed 47 LSB: 47 x U')
 s.newrow()
-half('fh', 'fs', 'fixed 1u: D at twice its length')
+half('fh', 'fs', 'fixed half LSB: two U in series')
 s.newrow()
-# switched branches: (name, D in parallel, series, gate to out, gate to dump)
-br = [('c', 1, 2, 'cal', 'caln', 'cal branch 1u = half LSB: D at twice its length, steered off while cal = 1'),
-      ('b0', 1, 1, 'd0n', 'd0', 'bit 0: one D'),
-      ('b1', 2, 1, 'd1n', 'd1', 'bit 1: 2 x D'),
-      ('b2', 4, 1, 'd2n', 'd2', 'bit 2: 4 x D'),
-      ('b3', 8, 1, 'd3n', 'd3', 'bit 3: 8 x D'),
-      ('b4', 16, 1, 'd4n', 'd4', 'bit 4: 16 x D'),
-      ('b5', 32, 1, 'd5n', 'd5', 'bit 5: 32 x D')]
-for tag, par, ser, gon, goff, reason in br:
-    casc(tag, par if ser == 1 else 0.5, f'{tag}w', 'branch cascode, same density: D drain fixed on and off')
-    dev('p', f'M{n}', 0.42, 0.15, 'out', gon, f'{tag}w', 'vdd', 'steering switch to out, minimum size')
-    dev('p', f'M{n}', 0.42, 0.15, 'dump', goff, f'{tag}w', 'vdd', 'steering switch to dump, as its pair')
-    if ser == 2:
+# switched branches: (tag, U in parallel (0: half LSB), gate to out, gate to dump, reason)
+# d0..d2 binary; d3..d5 as seven 8-LSB segments from a thermometer decoder (DNL: a segment against
+# 7 LSB instead of 32 against 31)
+br = [('c', 0, 'cal', 'caln', 'cal branch, half LSB: steered off while cal = 1'),
+      ('b0', 1, 'd0n', 'd0', 'bit 0: one U'),
+      ('b1', 2, 'd1n', 'd1', 'bit 1: 2 x U'),
+      ('b2', 4, 'd2n', 'd2', 'bit 2: 4 x U')] + \
+     [(f's{k}', 8, f't{k}n', f't{k}', f'segment {k} of 7: 8 x U, on from code {8*k}') for k in range(1, 8)]
+for tag, par, gon, goff, reason in br:
+    casc(par if par else 0.5, f'{tag}w', f'{tag}s', 'branch cascode, same density: U drain held on and off')
+    dev('p', 0.42, 0.15, 'out', gon, f'{tag}w', 'vdd', 'steering switch to out, minimum size')
+    dev('p', 0.42, 0.15, 'dump', goff, f'{tag}w', 'vdd', 'steering switch to dump, as its pair')
+    if par == 0:
         half(tag, f'{tag}s', reason)
-    for k in range(par if ser == 1 else 0):
-        stack(f'{tag}p{k}_', f'{tag}s', ser, reason if k==0 else None)
+    else:
+        units(par, f'{tag}s', reason)
     s.newrow()
-# complementary levels from small inverters
-for inp, outp in [(f'd{i}', f'd{i}n') for i in range(6)] + [('cal','caln')]:
-    dev('p', f'M{n}', 0.42, 0.15, outp, inp, 'vdd', 'vdd', 'inverter, minimum size' if inp=='d0' else None)
-    dev('n', f'M{n}', 0.42, 0.15, outp, inp, 'vss', 'vss', None)
+# logic, minimum size static CMOS: inverters, and the 3-to-7 thermometer decoder of d3..d5
+def inv(inp, outp, reason=None):
+    dev('p', 0.42, 0.15, outp, inp, 'vdd', 'vdd', reason)
+    dev('n', 0.42, 0.15, outp, inp, 'vss', 'vss', None)
+for inp, outp in [('d0','d0n'),('d1','d1n'),('d2','d2n'),('d5','t4n'),('cal','caln')]:
+    inv(inp, outp, 'inverter, minimum size' if inp == 'd0' else None)
+s.newrow()
+gid = [0]
+def net(tree, top, bot, typ, tag):
+    # tree: input name, ('s', a, b, ...) series from top to bot, or ('p', a, b, ...) parallel
+    if isinstance(tree, str):
+        if typ == 'n': dev('n', 0.42, 0.15, top, tree, bot, 'vss', None)
+        else:          dev('p', 0.42, 0.15, bot, tree, top, 'vdd', None)
+    elif tree[0] == 'p':
+        for t in tree[1:]: net(t, top, bot, typ, tag)
+    else:
+        inner = []
+        for _ in tree[2:]:
+            gid[0] += 1; inner.append(f'{tag}_{typ}{gid[0]}')
+        nodes = [top] + inner + [bot]
+        for i, t in enumerate(tree[1:]): net(t, nodes[i], nodes[i+1], typ, tag)
+def dual(t):
+    return t if isinstance(t, str) else (('s' if t[0] == 'p' else 'p'),) + tuple(dual(x) for x in t[1:])
+# t_k = 1 when code >= 8k; each gate makes t_kn (pull-down network = t_k), an inverter makes t_k
+dec = {1: ('p','d3','d4','d5'), 2: ('p','d4','d5'), 3: ('p','d5',('s','d4','d3')),
+       5: ('s','d5',('p','d4','d3')), 6: ('s','d5','d4'), 7: ('s','d5','d4','d3')}
+for k, pdn in dec.items():
+    s.last = 'thermometer decoder, static CMOS, minimum size'
+    net(pdn, f't{k}n', 'vss', 'n', f't{k}')
+    net(dual(pdn), 'vdd', f't{k}n', 'p', f't{k}')
+    inv(f't{k}n', f't{k}')
+    s.newrow()
+inv('t4n', 't4')
+s.newrow()
+# follower: the reference drain X drives g through an nfet source follower (strong pull-up) on a
+# vn4 sink; a pfet follower, off by one Vgs in steady state, pulls g down only at start-up
+s.items.append(f"C {{ammeter.sym}} 140 -400 0 0 {{name=Vref savecurrent=false}}\n")
+s.label(140, -430, 'xa'); s.label(140, -370, 'iref')
+s.text(80, -355, 'reference current probe, 0 V (a wire in layout): the loop-gain bench injects here')
+dev('nl', 40, 0.5, 'vdd', 'iref', 'g', 'vss', 'gate-line follower, low-Vt nfet in weak inversion: g = X - Vgs, sources hard; g pole near 150 kHz on 8.5 pF', name='MN')
+dev('n', 1, 16, 'g', 'vn4', 'vss', 'vss', 'follower sink, vn4 unit W=1 L=16: 200 nA, the cell\'s only bias current', name='MB')
+dev('pl', 4, 0.5, 'vss', 'iref', 'g', 'vdd', 'start-up pull-down, low-Vt: reverse-biased by Vgs of MN once settled, holds g near X + Vt while X is low', name='MP')
+dev('n', 20, 5, 'vss', 'iref', 'vss', 'vss', 'X compensation, nfet gate capacitor 0.8 pF: dominant pole, 2.5 x the reference units\' gate-drain transcapacitance', name='MCX')
 s.newrow()
 # estimated wire loads
 s.wire('CW1', '5f', 'iref')

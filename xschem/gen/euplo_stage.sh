@@ -30,8 +30,8 @@ mos M7F nfet_01v8 800 300 1 16 1 g7 vn m7f vss "equal to M6F"
 mos M7FF nfet_01v8 1000 300 1 16 1 m7f vn vss vss "equal to M6FF"
 
 # floating source: each pfet's bulk is its own source, so Vsg1 = Vsg2 at I1 = I2 and VA - VB = Vg6 - Vg7
-mos M1 pfet_01v8_lvt 0 600 8 4 1 d1 g6 a a "own n-well at A; low Vt leaves 0.2 V under vdd at ss_cold, 10 uA"
-mos M2 pfet_01v8_lvt 200 600 8 4 1 g5 g7 b b "equal to M1, own n-well at B; W/L 2 keeps Vds above 0.1 V at ff_hot"
+mos M1 pfet_01v8_lvt 0 600 16 8 1 d1 g6 a a "own n-well at A; low Vt leaves 0.2 V under vdd at ss_cold, 10 uA; 128 um2 for 1 mV of offset"
+mos M2 pfet_01v8_lvt 200 600 16 8 1 g5 g7 b b "equal to M1, own n-well at B; W/L 2 keeps Vds above 0.1 V at ff_hot"
 # R1 from A to B in 24 series segments, as drawn
 res141 R1A 0 2000 108 a r1 vss "600 k in 24 segments of 108 um, W 1.41: IR = n UT ln(Iin/Ib2)/R, 0.5 uA at 10 uA and ff_hot"
 res141 R1B 60 2000 108 r1 r2 vss
@@ -59,16 +59,16 @@ res141 R1W 1320 2000 108 r22 r23 vss
 res141 R1X 1380 2000 108 r23 b vss
 
 # feeds of A and B from vdd, equal: their difference adds to M5 as an offset
-mos MKD pfet_01v8 600 600 8 2 1 vpk vpk vdd vdd "diode of the feeds: one vn unit, 200 nA"
+mos MKD pfet_01v8 600 600 16 8 1 vpk vpk vdd vdd "diode of the feeds: one vn unit, 200 nA"
 mos MKN nfet_01v8 800 600 1 16 1 vpk vn vss vss "200 nA into the feed diode"
-mos MKA0 pfet_01v8 0 900 8 2 1 a vpk vdd vdd "feed of A, 4 x 200 nA: above IR at 10 uA, ff_hot; wide for 0.15 V of Vsd"
-mos MKA1 pfet_01v8 200 900 8 2 1 a vpk vdd vdd "feed of A"
-mos MKA2 pfet_01v8 400 900 8 2 1 a vpk vdd vdd "feed of A"
-mos MKA3 pfet_01v8 600 900 8 2 1 a vpk vdd vdd "feed of A"
-mos MKB0 pfet_01v8 800 900 8 2 1 b vpk vdd vdd "feed of B, equal to A's"
-mos MKB1 pfet_01v8 1000 900 8 2 1 b vpk vdd vdd "feed of B"
-mos MKB2 pfet_01v8 1200 900 8 2 1 b vpk vdd vdd "feed of B"
-mos MKB3 pfet_01v8 1400 900 8 2 1 b vpk vdd vdd "feed of B"
+mos MKA0 pfet_01v8 0 900 16 8 1 a vpk vdd vdd "feed of A, 4 x 200 nA: above IR at 10 uA, ff_hot; 512 um2 a side, their difference is 0.3 % of the feed"
+mos MKA1 pfet_01v8 200 900 16 8 1 a vpk vdd vdd "feed of A"
+mos MKA2 pfet_01v8 400 900 16 8 1 a vpk vdd vdd "feed of A"
+mos MKA3 pfet_01v8 600 900 16 8 1 a vpk vdd vdd "feed of A"
+mos MKB0 pfet_01v8 800 900 16 8 1 b vpk vdd vdd "feed of B, equal to A's"
+mos MKB1 pfet_01v8 1000 900 16 8 1 b vpk vdd vdd "feed of B"
+mos MKB2 pfet_01v8 1200 900 16 8 1 b vpk vdd vdd "feed of B"
+mos MKB3 pfet_01v8 1400 900 16 8 1 b vpk vdd vdd "feed of B"
 
 # I1 = I2: nfet mirror of M5's unit, so M3's diode sits near M5's gate voltage and both drains match
 mos M3A nfet_01v8 0 1200 500 1 10 d1 d1 vss vss "mirror diode, three M5 units: a longer pair put d1 too near A at ff_hot"
