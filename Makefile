@@ -12,7 +12,7 @@ SIGNOFF    ?= signoff
 
 LEAF_NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim typ corners cal-sim test tcltest clean plots schematics
+.PHONY: all netlists cosim typ corners crossings cal-sim test tcltest clean plots schematics
 
 all: netlists cosim
 
@@ -59,6 +59,20 @@ corners: netlists cosim
 	done; \
 	echo "recorded in $$log"
 
+# crossings outside CI: each block's shortest bench (bias cell, trim DAC, log devices' headroom,
+# the channel's law, every loop) at slow and cold, at fast and hot with 1.62 V, and with the
+# resistors and capacitors at the other extreme from the transistors (benches/crossings.toml)
+CROSSINGS := ss_cold,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc
+crossings: netlists cosim core-layout
+	@mkdir -p runs
+	@stamp=$$(date -u +%Y%m%dT%H%MZ); log=runs/crossings-$$stamp.txt; \
+	for bench in bias dac_dnl oppoint conformity stability; do \
+	  echo "== $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0" | tee -a $$log; \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    --out $(BUILD)/crossings/$$bench 2>&1 | tee -a $$log; \
+	done; \
+	echo "recorded in $$log"
+
 # power-up sequence with the logic in d_cosim: make cal-sim CORNER=ss T=70
 cal-sim: netlists cosim
 	@corner=$$(case "$(CORNER)" in tt) echo tt;; ss|ss_cold) echo ss_cold;; ff|ff_hot) echo ff_hot;; \
@@ -91,7 +105,11 @@ schematics:
 	python3 xschem/gen/euplo_dac.py xschem
 
 # draw the core with layout/euplo_core.tcl, then DRC in Magic and KLayout, LVS in netgen
-# and a capacitance-only extraction, all under build/layout
+# and a capacitance-only extraction, all under build/layout; then the extraction with the
+# schematic's net names, with parallel fingers merged (layout/reduce.py), which the channel's
+# benches simulate
 .PHONY: core-layout
 core-layout: $(BUILD)/xschem/euplo_core.spice
 	PDK_ROOT=$(PDK_ROOT) tclsh layout/flow.tcl
+	signoff extract signoff/euplo_core.toml euplo_core --to $(BUILD)/layout/named
+	python3 layout/reduce.py $(BUILD)/layout/named/euplo_core.spice $(BUILD)/layout/euplo_core.reduced.spice

@@ -244,21 +244,20 @@ switch -- $mode {
         append text "$control_start\nalterparam code = 32\n[sweep_lines $dir/precal.dat]"
         append text [search_lines]
         append text "alterparam code = \$code\n[sweep_lines $dir/final.dat]\n"
+        # the gain path's groups at 50 nA and at 10 uA, with the comparator's copy on
         append text {alterparam calon = 0
 alterparam cmpon = 1
 reset
-alter vsw dc = 6.9897
-op
-let out_ratio_pct = 100*(-i(vadc)/v.xdut.vmnc#branch - 1)
-let copy_ratio_pct = 100*(v.xdut.vmne#branch/v.xdut.vmnd#branch - 1)
-let n_ratio_pct = 100*(v.xdut.vmr50#branch/v.xdut.vmr5#branch/10 - 1)
-let cal_ratio_pct = 100*(v.xdut.vmcal#branch/(50e-9 + (v(vdd) - v(ib50))/1e9) - 1)
-let nc50 = v.xdut.vmnc#branch
-let nd50 = v.xdut.vmnd#branch
-print out_ratio_pct copy_ratio_pct n_ratio_pct cal_ratio_pct nc50 nd50
-alter vsw dc = 30
-op
-let nc10u = v.xdut.vmnc#branch
+dc vsw 6.9897 30 23.0103
+let out_ratio_pct = 100*(-i(vadc)[0]/v.xdut.vmnc#branch[0] - 1)
+let copy_ratio_pct = 100*(v.xdut.vmne#branch[0]/v.xdut.vmnd#branch[0] - 1)
+let n_ratio_pct = 100*(v.xdut.vmr50#branch[0]/v.xdut.vmr5#branch[0]/10 - 1)
+let cal_ratio_pct = 100*(v.xdut.vmcal#branch[0]/(50e-9 + (v(vdd)[0] - v(ib50)[0])/1e9) - 1)
+let nc50 = v.xdut.vmnc#branch[0]
+let nd50 = v.xdut.vmnd#branch[0]
+let npoints = length(v(sw))
+print out_ratio_pct copy_ratio_pct n_ratio_pct cal_ratio_pct nc50 nd50 npoints
+let nc10u = v.xdut.vmnc#branch[1]
 print nc10u
 .endc}
         set log [simulate intercept $text]
@@ -277,6 +276,10 @@ print nc10u
             puts "$name = [value $log $name]"
         }
         # the core's gain: NC's current from 50 nA to 10 uA against ND's, over ln(200)/ln(10)
+        if {[value $log npoints] != 2} {
+            puts stderr "channel: the gain-path sweep gave [value $log npoints] points, not 2"
+            exit 1
+        }
         set gain [expr {([value $log nc10u] - [value $log nc50]) / [value $log nd50] / (log(200) / log(10))}]
         puts "core_gain_pct = [expr {100 * ($gain - 1)}]"
     }
@@ -408,7 +411,7 @@ print nc10u
                 regsub "(?n)^(r\\w+) $from $to 1k$" $logic "b$from ${from}s 0 v = v($from) * v(vdd) / {vdd}\n\\1 ${from}s $to 1k" logic
             }
             append text $logic "ipd ph pd dc 10n\n"
-            append text "$control_start\noption method=gear\noption klu\noption gmin=1e-15 abstol=1e-15\ntran 0.2u 340u\n"
+            append text "$control_start\noption method=gear\noption klu\ntran 0.2u 340u\n"
             foreach bit {0 1 2 3 4 5} {
                 append text "meas tran d$bit find v(d$bit) at=335u\n"
             }
@@ -508,7 +511,7 @@ print nc10u
         set text [deck_start "Euplo start-up at 10 nA"]
         append text "vsup vdd 0 pwl(0 0 10u {vdd})\nipd ph pd dc 10n\n"
         append text "rd5 vdd d5 1k\nrd4 0 d4 1k\nrd3 0 d3 1k\nrd2 0 d2 1k\nrd1 0 d1 1k\nrd0 0 d0 1k\nrcal 0 cal 1k\nrcen 0 cmp_en 1k\n"
-        append text "$control_start\noption method=gear\noption klu\noption gmin=1e-15 abstol=1e-15\ntran 0.2u 300u\nwrdata $dir/startup.dat i(vadc)\n.endc"
+        append text "$control_start\noption method=gear\noption klu\ntran 0.2u 300u\nwrdata $dir/startup.dat i(vadc)\n.endc"
         simulate startup $text
         set text [deck_start "Euplo start-up, DC value"]
         append text "vsup vdd 0 {vdd}\nipd ph pd dc 10n\n"
@@ -534,6 +537,7 @@ print nc10u
             replica  euplo_core     replica xdut.xcore      xdut.replica
             dump     euplo_core     dump    xdut.xcore      xdut.dump
             norm     euplo_norm     ib4     xdut.xnorm      ib4
+            dac      euplo_dac      iref    xdut.xdac       xdut.dacref
         }
         set cells [read [set in [open $netlist]]]
         close $in

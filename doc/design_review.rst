@@ -1,27 +1,246 @@
 Design review
 =============
 
-The plan of Euplo was reviewed twice by reading and hand calculation. The first round and its fixes
-are kept in the project's review table (docs/review.md, findings DR1 to DR9). This page keeps the
-cases of the second round that held for the plan, with their severity, the fix and the run that
-covers each.
+The plan of Euplo was reviewed in rounds, by reading and hand calculation: DR1 to DR9 on the plan,
+one case of a second reading of the benches, R1 to R5 on the first cut and B1 to B5 on the revised
+budgets (both in the specification's review), and G1 to G9 on the redesigned gain path (G1 to G8 by
+a fresh reader before sizing, with schematic runs of a snapshot of the cells; G9 found while
+speeding up the DC benches). This one table carries each finding with its failing case, its
+severity, the fix, the test or run that covers it and where it stands.
+
+Where it stands names the run: **S** is the sign-off run ``signoff run signoff/euplo.toml``
+recorded in ``runs/signoff-euplo.txt`` (every channel bench on the drawn and extracted core, the
+other blocks from their schematics); **C** is ``signoff run signoff/euplo_core.toml`` (the core
+alone); a scratch or ``signoff sim`` run is named where used.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 35 25
+   :widths: 6 24 8 22 20 20
 
-   * - Failing case
+   * - Id
+     - Failing case
      - Severity
      - Fix
      - Test or run
-   * - No row checked the trim code that the logic really reaches. A channel that answers an Ib2
-       step slower than the 20 us bit period (15 us time constant) leaves Ib2 high when bit 4 is
-       decided, so the logic can end at 15 where the DC search finds 18: 0.2 dB more intercept
-       error, while the intercept bench, cal.done_us and the 1 dB transfer row all still pass.
-     - High: the shipped error could exceed the intercept limit unseen.
-     - The cal bench runs the DC search and the logic on the same circuit and prints the logic's
-       code less the search's; a row of the project's own configuration holds it within 1 LSB at
-       every corner. A known current into the Ib2 node moves the correct code to 18 and to 47, the
-       codes reached after the largest steps around the MSB decision.
-     - Row cal_code (signoff/euplo.toml), bench cal at tt, ss_cold and ff_hot with skew 0, 15
-       and -15 LSB. At the schematic the logic's code equals the search's in all nine runs.
+     - Where it stands
+   * - DR1
+     - Log devices leave saturation at hot, low current: Vds under 4 UT at 70 C, 3 to 5 nA.
+     - High
+     - Each log device's gate driven from its drain through a level-shift follower.
+     - Bench ``oppoint``, row ``log_vds`` (Vds - 4 UT of every log device at 10 nA, codes 0 and
+       32), every corner; ``slope_tc`` at ff_hot.
+     - Met at every corner (S): least margin 0.115 V (ff_hot), 59 values.
+   * - DR2
+     - Moderate-inversion bend at 10 uA under-budgeted (about +1.3 dB).
+     - High
+     - Log devices at IC <= 0.005 at 10 uA; large gates kept off the low-current nodes.
+     - Row ``core_law`` on the core alone (``benches/core.sp``, configuration
+       ``signoff/euplo_core.toml``); ``conformity`` prints ``e10u_db``.
+     - Met (C): core_law -0.16 to +0.39 dB over the three corners; e(10 uA) of the channel 0.60 to 0.88 dB inside conformity (S).
+   * - DR3
+     - The conformity budget had no slope line: 1 % of slope costs 0.23 dB at 10 uA.
+     - High
+     - Slope within +/-0.8 % at every corner; loop and reference stage sized for random slope
+       error.
+     - ``conformity`` prints ``slope_na``; tcltest case ``conformity-dr3``; ``make corners``.
+     - Open: fitted slope 203.7 (tt), 202.3 (ss_cold), 204.2 (ff_hot) nA/decade (S), +1.1 to +2.1 %; the reference resistor is to be drawn 1.7 % shorter (signoff/pending, slope_centre). Conformity met: 0.88 dB worst.
+   * - DR4
+     - The intercept figure was blind to slope.
+     - High
+     - ``intercept.err_db`` is the zero crossing of the least-squares law at the final code.
+     - tcltest case ``intercept-dr4`` (1.05 S0 through 50 nA reads +0.48 dB).
+     - Done: the case passes in ``make test``.
+   * - DR5
+     - The intercept budget did not add up (truncation, copies against internal currents).
+     - High
+     - Half-LSB offset while cal = 1; cascoded copies; budget against the bench's currents.
+     - ``intercept`` prints ``residual_lsb``, ``cal_ratio_pct``, ``copy_ratio_pct``; bench
+       ``bias``.
+     - Met (S): intercept_err within -0.15 to +0.33 dB over 90 draws; cal source sigma 0.78 to 0.87 %, copy 0.28 to 0.35 % over the draws.
+   * - DR6
+     - The Ib2 node's settling and the matching spend each other.
+     - High
+     - Level shift drives the large gates; each new loop in the stability row.
+     - ``cal`` prints ``settle_lsb`` (the Ib2 node's settling error at each decision); row
+       ``cal_code``; ``stability`` at 10 nA and 10 uA.
+     - Met (S): cal_code 0 LSB in all nine runs; settle_lsb at most 0.07 LSB at any decision (ff_hot, skew -15).
+   * - DR7
+     - The photodiode's dump and the output after done.
+     - Medium
+     - The photocurrent feeds a replica log device during calibration; dump nodes held at their
+       destination's voltage.
+     - ``transfer`` prints ``recover_us``; ``calsim`` prints V(iin) before en and after done.
+     - Met (S): recover_us 13.7 to 15.7 us; V(iin) moves by under 0.1 mV across calibration (calsim, tt, ss_cold, ff_hot).
+   * - DR8
+     - Enable at power-up: bias mirrors still charging when the MSB is decided.
+     - High
+     - en rises at least 60 us after vdd (a port requirement); the bias lines and the DAC
+       reference start within that time.
+     - ``calsim``: en with the supply and 100 us later; row ``calsim_ramp`` at every corner.
+     - Missed, pending (S): codes 0 against 39 and 41 with en late at tt and ss_cold; the reference stage recovers from its start-up too late (doc/design-notes.md, Power-up of the reference stage).
+   * - DR9
+     - Start-up from 10 nA on 2 pF.
+     - High
+     - Start-up row with en low, Iin = 10 nA, 200 us.
+     - Row ``startup`` at every corner.
+     - Missed, pending (S): 230 us at tt, 139 us at ff_hot, not within 1 dB by 300 us at ss_cold; cause as for DR8.
+   * - Second reading, case 1
+     - No row checked the trim code that the logic really reaches: a slow Ib2 node leaves the
+       logic at 15 where the DC search finds 18.
+     - High
+     - The cal bench runs the DC search and the logic on the same circuit and prints the
+       difference; the correct code is moved to 18 and 47 by a known current into the Ib2 node.
+     - Row ``cal_code`` (skews 0, 15, -15 LSB), every corner.
+     - Met (S): 0 LSB at every corner and skew.
+   * - R1
+     - Calibration turns the gain path's mismatch into intercept error: 90 runs read -1.86 to
+       +2.25 dB after calibration, a gain-path sigma of about 14 %.
+     - High
+     - Gain path redesigned: the stages' M5 are the loop's diodes, Ib4 enters ND directly and
+       the comparator's copy NE sits in the core, feeds and pairs enlarged, the output mirror
+       2 x (16 x 16 um); budget table in doc/design-notes.md.
+     - Row ``intercept_err`` over 30 draws at every corner, extracted core; ``intercept_code``.
+     - Met (S): -0.15 to +0.33 dB over 30 draws at each corner, core extracted.
+   * - R2
+     - The DAC's reference takes about 1.3 ms to start: codes 63 and 48 where 32 is right.
+     - High
+     - A follower (MN, low-Vt) drives the DAC's gate line, with a start-up device.
+     - Row ``calsim_ramp`` at every corner; DAC bench rows ``dac_ramp_settle``,
+       ``dac_loop_pm``.
+     - DAC part met (S): dac_ramp_settle 49.3 us at ss_cold (limit 60), dac_loop_pm 62.8 deg; the calibration from the ramp still misses (DR8).
+   * - R3
+     - Start-up from 10 nA cannot finish in 200 us (216 us at ss_cold).
+     - High
+     - The photodiode node's operating voltage lowered.
+     - Row ``startup`` at every corner.
+     - Missed, pending (S): 230 us at tt, 139 us at ff_hot, not within 1 dB by 300 us at ss_cold; cause as for DR8.
+   * - R4
+     - M1 of the input stage at 13 mV of Vds at 10 uA, ss_cold.
+     - High
+     - Floating pair as low-Vt pfets with their wells at their own sources; M3/M4 mirror on
+       one nfet unit.
+     - Row ``log_vds`` extended to M1 and M2 of both stages at 10 uA, every corner.
+     - Met at every corner (S): least margin 0.115 V (ff_hot), 59 values.
+   * - R5
+     - The trim range sits off-centre in dB: the worst draw needs code 59.
+     - Medium
+     - The input stage's offset shrunk (feeds 4 x W=16 L=8, low-Vt pair W=16 L=8).
+     - Row ``intercept_code`` (1 to 62) over 30 draws at every corner.
+     - Missed, pending (S): 63 in one draw of 90 (ss_cold sample 1), codes 28 to 63; the codes centre near 40 (input-stage offset, doc/design-notes.md).
+   * - B1
+     - Conformity had no line for random gain.
+     - Medium
+     - Random gain taken at 23 dB per unit, 2.5 sigma; the gain path's total at 0.75 %.
+     - ``make corners`` records conformity over 30 draws.
+     - Not run in this cut: make corners was not run on the redesigned path; conformity at the three corners 0.60 to 0.88 dB (S).
+   * - B2
+     - The moderate-inversion bend tilts the fitted line.
+     - Medium
+     - The bend's tilt has its own line; the bend's budget 0.15 dB.
+     - ``conformity`` prints ``e10u_db`` and the slope.
+     - Printed (S): e(10 uA) 0.78 dB (tt), 0.60 (ss_cold), 0.88 (ff_hot), over the 0.15 dB budget, with the slope 1.1 to 2.1 % high (DR3).
+   * - B3
+     - Two 4 us poles cannot settle a bit in 16 us.
+     - High
+     - Every pole from the Ib2 node to the comparator at 2 us or less.
+     - Row ``cal_code`` with codes 18 and 47; ``settle_lsb`` of DR6.
+     - Met (S): cal_code 0 LSB in all nine runs; settle_lsb at most 0.07 LSB at any decision (ff_hot, skew -15).
+   * - B4
+     - The sigma table missed kit terms (res_high_po, vth0 slope by bin, nfactor).
+     - Medium
+     - A line for R1 against R2 (both resistors interleaved in one array), kit terms by bin,
+       sizes at 0 C.
+     - Row ``intercept_err`` over 30 draws; the intercept bench prints each group's ratio.
+     - Met (S): -0.15 to +0.33 dB over 30 draws at each corner, core extracted.
+   * - B5
+     - A start-up current cannot settle the DAC reference; small units give 0.75 LSB of DNL
+       sigma.
+     - High
+     - DAC units pfet W=4 L=6, MSBs as thermometer segments, follower on the gate line.
+     - Row ``dac_dnl`` over 30 draws at every corner; ``calsim`` codes of R2.
+     - Met (S): -0.31 to +0.35 LSB over 180 values (30 draws, two codes, three corners).
+   * - G1
+     - ss_cold, 10 uA: the feed's Vsd 74 mV, e(10 uA) +1.79 dB, slope +3.7 %.
+     - High
+     - Feeds at Vsd >= Vdsat + 100 mV at 10 uA, ss_cold; low-Vt pair lowers A.
+     - ``conformity`` and ``slope_tc`` at ss_cold; ``oppoint`` prints the pair's Vsd - 4 UT at
+       10 uA.
+     - Met (S): log_vds holds the pair at 10 uA; conformity 0.60 dB at ss_cold; slope drift -0.15 %.
+   * - G2
+     - Output mirror and Ib4 copies at 8 to 16 um2: gain sigma 7.4 %.
+     - High
+     - Ib4 copies removed (Ib4 straight into ND, the comparator's copy NE in the core); output
+       mirror 2 x (16 x 16 um) with cascodes.
+     - Row ``intercept_err``, 30 draws, every corner; ``out_ratio_pct`` printed.
+     - Met (S): -0.15 to +0.33 dB over 30 draws at each corner, core extracted.
+   * - G3
+     - ss_cold sensitivities of the reference stage (M4r 4.45 %/mV).
+     - High
+     - Reference pair W=200 L=10, mirror and loop units 1500 um2 a group.
+     - Row ``intercept_err`` at ss_cold.
+     - Met (S): -0.15 to +0.33 dB over 30 draws at each corner, core extracted.
+   * - G4
+     - ff_hot: the common source S at 19.4 mV moves the loop ratio.
+     - Medium
+     - NC/ND/NE three units each at the M5 units' density; NF triode sink holds S near 10 mV.
+     - ``intercept`` prints ``core_gain_pct``.
+     - Printed (S): core_gain_pct mean +2.1 to +3.0 % over the corners, sigma 0.59 to 0.82 %.
+   * - G5
+     - M3 and M4 at different Vds: e(10 nA) +0.34 dB.
+     - Medium
+     - M4's drain held near M3's by the loop cascodes on vn4.
+     - ``oppoint``; conformity at 10 nA.
+     - Partly open: M4 still sits at M5's gate voltage; the input-stage offset that centres the codes near 40 is read to it (doc/design-notes.md).
+   * - G6
+     - Ib2 node at code 0, ss_cold: tau 5.6 us; 0.52 LSB left at 20 us.
+     - Medium
+     - Smaller load on the Ib2 node (follower M7S of W=40 drives the large gates).
+     - ``cal`` prints ``settle_lsb`` at each decision.
+     - Met (S): cal_code 0 LSB in all nine runs; settle_lsb at most 0.07 LSB at any decision (ff_hot, skew -15).
+   * - G7
+     - Stage loop phase margin 46.3 deg at ff_hot, code 0, 10 uA.
+     - Low
+     - Compensation at g5 through the M5 units' gate capacitance.
+     - Row ``stability`` on the extracted core.
+     - Met (S): least 50.0 deg (ff_hot), 57 values, the DAC follower included; at 1.3 V, ss_cold, all margins positive, least 44.4 deg (runs/stability-1v3.txt), so no low-supply oscillation.
+   * - G8
+     - Pin ib3 unused, the bench's node at 2001.8 V.
+     - Low
+     - ib3 sets vn4 (ten units' diode through R1).
+     - ``oppoint``; bench ``bias``.
+     - Fixed: ib3 is the vn4 diode's input.
+   * - G9
+     - The channel has a second DC solution at 10 nA, code 32, tt: the reference pair off and its
+       M5 carrying both feeds, output 171 nA where 72 nA is right. ngspice's source stepping
+       lands there; its gmin stepping, run on the same deck, finds 72 nA.
+     - Medium
+     - Not fixed: the reference stage needs a path that rules out the off state in DC. Whether
+       a supply ramp can reach it is judged by the power-up transients (rows ``startup`` and
+       ``calsim_ramp``), which reach the intended output.
+     - Scratch operating point (``option gminsteps=0``) at tt; row ``startup``.
+     - Open, on signoff/pending as ``second_dc_state``.
+
+Bad input at the typical corner
+-------------------------------
+
+Each was run once at tt on the schematic of the first cut with ``signoff sim signoff/euplo.toml
+badinput --corner tt`` (benches/channel.tcl, mode badinput), before the gain path was redesigned.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Outcome
+   * - dark input, 0 A
+     - output 0.015 nA; V(iin) falls to 0.19 V, so the node must recharge from there when light
+       returns
+   * - 10 uA
+     - output 668 nA (law 660 nA); V(iin) 1.18 V
+   * - 100 uA of overload
+     - output 892 nA, above the 660 nA range, nothing latches; V(iin) 1.41 V
+   * - en falling mid-calibration (at 100 us)
+     - the logic returns to idle: code 32, cal low, done low
+   * - clock stopped mid-calibration (after five edges)
+     - done stays low; cal stays high with the code at 48 partly decided, so the output stays
+       routed to the comparator until the clock returns or en falls. Listed miss (signoff/pending,
+       ``clock_stop``): the channel gives no output while the clock is stopped

@@ -1,7 +1,8 @@
 """Datasheet plots from a finished sign-off run (build/signoff/euplo/spec).
 
 Types out doc/plots/transfer.png, conformity.png and calibration.png; run `make plots` after
-`make test` or `signoff run signoff/euplo.toml`. The figures are the schematic's.
+`make test` or `signoff run signoff/euplo.toml` (or give the run's spec folder). The figures are
+the channel's with its core drawn and extracted, the other blocks from their schematics.
 """
 import math
 import sys
@@ -47,7 +48,7 @@ iin, _ = table(RUN / "conformity" / "tt" / "final.dat", [1, 2])
 axes.semilogx(iin, [law(value) * 1e9 for value in iin], "k:", label="200 nA/decade through 5 nA")
 axes.set_xlabel("photocurrent (A)")
 axes.set_ylabel("output current (nA)")
-axes.set_title("Transfer after calibration (schematic)")
+axes.set_title("Transfer after calibration (core extracted)")
 axes.grid(True, which="both", alpha=0.3)
 axes.legend()
 figure.tight_layout()
@@ -57,7 +58,7 @@ figure.savefig(OUT / "transfer.png", dpi=90)
 figure, axes = corner_plot(lambda current, out: (out - law(current)) / 20e-9, (1, -1))
 axes.set_xlabel("photocurrent (A)")
 axes.set_ylabel("e(Iin) (dB)")
-axes.set_title("Log conformity after calibration (schematic)")
+axes.set_title("Log conformity after calibration (core extracted)")
 axes.grid(True, which="both", alpha=0.3)
 axes.legend()
 figure.tight_layout()
@@ -69,7 +70,7 @@ figure, axes = plt.subplots(figsize=(6, 4))
 axes.plot([value * 1e6 for value in time], [value * 1e9 for value in iout])
 axes.set_xlabel("time (us)")
 axes.set_ylabel("output current (nA)")
-axes.set_title("Calibration from en at 20 us, then 10 nA, 100 nA, 1 uA, 10 uA (schematic, tt)")
+axes.set_title("Calibration from en at 20 us, then 10 nA, 100 nA, 1 uA, 10 uA (core extracted, tt)")
 axes.title.set_fontsize(9)
 axes.grid(True, alpha=0.3)
 figure.tight_layout()

@@ -43,31 +43,38 @@ through a 6-bit current DAC.
 
 ## Results
 
-The table is the sign-off run's (`signoff run signoff/euplo.toml`, as `make test` runs it), on the
-schematic: no block is drawn yet, so no figure comes from an extracted layout. Worst over the
+The table is the sign-off run recorded in runs/signoff-euplo.txt (`signoff run signoff/euplo.toml`,
+as `make test` runs it). The core (both log stages, their resistors and the normalizing loop's
+devices) is drawn (layout/euplo_core.tcl) and simulated from its extraction, with parallel fingers
+merged (layout/reduce.py); the bias cell, DAC, switches, comparator and output mirror are simulated
+from their schematics, so the sign-off command labels these rows "on the schematic". Worst over the
 corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C); the intercept
-row adds 30 fixed-seed mismatch draws at each corner.
+rows add 30 fixed-seed mismatch draws at each corner.
 
-| row | limit | worst (schematic) | where | status |
+| row | limit | worst (core extracted) | where | status |
 |---|---|---|---|---|
-| intercept error after calibration, 30 draws | +/-0.5 dB | 2.25 dB | ss_cold, draw 14 | missed, pending |
-| intercept error before calibration, 30 draws | printed | -1.25 to +1.83 dB | | stretch |
-| log conformity, 10 nA to 10 uA | +/-1 dB | 0.96 dB | ss_cold | met |
-| slope change 0 to 70 C | +/-4 % | -2.6 % | ss_cold | met |
+| intercept error after calibration, 30 draws | +/-0.5 dB | +0.33 dB | ff_hot, draw 7 | met |
+| intercept error before calibration, 30 draws | printed | -1.50 to +0.30 dB | | stretch |
+| log conformity, 10 nA to 10 uA | +/-1 dB | 0.88 dB | ff_hot | met |
+| slope change 0 to 70 C | +/-4 % | -0.43 % | ff_hot | met |
 | calibration done after enable | 200 us | 170 us | every corner | met |
-| settling, 10 nA to 100 nA | 50 us | 5.2 us | ff_hot | met |
-| supply current at 10 nA | 12 uA | 7.4 uA | tt | met |
-| whole channel with its logic, tt (function_typ) | +/-1 dB | 0.38 dB | tt | met |
-| whole channel with its logic, every corner | +/-1 dB | 0.78 dB | ss_cold | met |
-| phase margin of every loop | 45 deg | 53 deg | ff_hot | met |
-| start-up from a supply ramp at 10 nA | 200 us | 180 us (tt), 133 us (ff_hot) | ss_cold does not simulate | pending |
+| settling, 10 nA to 100 nA | 50 us | 11.9 us | ff_hot | met |
+| supply current at 10 nA | 12 uA | 8.0 uA | tt | met |
+| whole channel with its logic, tt (function_typ) | +/-1 dB | 0.78 dB | tt | met |
+| whole channel with its logic, every corner | +/-1 dB | 0.88 dB | ff_hot | met |
+| phase margin of every loop | 45 deg | 50.0 deg | ff_hot | met |
+| start-up from a supply ramp at 10 nA | 200 us | 230 us (tt), over 300 us (ss_cold) | tt, ss_cold | missed, pending |
 | model against transistors | +/-0.3 dB | | | not built, pending |
 | logic bench, reset test, flow | | | | not built, pending |
 
-The project's own rows (the logic's code against the DC search within 1 LSB at three trim points,
-every log device's Vds above 4 UT, the reference ratio N, the DAC's DNL) are met at every corner.
-docs/review.md lists each design-review finding with its run, and docs/design-notes.md each design
-failure met on the way. signoff/pending holds every row and part not met or not built.
+The project's own rows: the logic's code against the DC search (0 LSB, every corner and skew), every
+log device's and floating pair's headroom (0.115 V least, ff_hot), the reference ratio N (10.000),
+the DAC's DNL over 30 draws (0.35 LSB) and its start-up, loop, load, step, current and leakage rows
+are met; the final code of each draw (63 in one draw of 90, ss_cold) and the calibration from a
+supply ramp (-41 LSB, ss_cold) are missed and pending. The core alone (signoff/euplo_core.toml,
+runs/signoff-euplo_core.txt) passes DRC, LVS and its law row, and its planted layout slip is caught.
+doc/design_review.rst lists each design-review finding with its run, and doc/design-notes.md each
+design failure met on the way. signoff/pending holds every row and part not met or not built.
 
 ## Use
 
@@ -77,7 +84,9 @@ tcllib, the SKY130 kit under $PDK_ROOT, and the sign-off command):
     make typ     # the whole channel at 27 C, typical: calibration, transfer and main figures
     make test    # what CI runs: build, the measurement tests, sign-off on every configuration
 
-`make corners` runs every bench at the three corners and conformity and transfer over 30 draws,
+`make core-layout` draws the core and runs DRC (Magic and KLayout), LVS (Netgen) and the
+extraction. `make crossings` runs the blocks' shortest benches at the corners beyond sign-off's
+(benches/crossings.toml) and records them in runs/. `make corners` runs every bench at the three corners and conformity and transfer over 30 draws,
 and records the output in runs/. `make cal-sim CORNER=ss T=70` runs the power-up sequence with the
 logic in d_cosim and prints the final trim code and the residual intercept error.
 
@@ -96,4 +105,6 @@ everything that failed is on the pending list.
 | measure/ | Tcl measurements: law fit, conformity, intercept, settling, start-up, transfer |
 | tests/ | tcltest suites, their inputs (cases/) and the deliberate test bugs (faults/) |
 | signoff/ | the locked limits, the configuration and the pending list |
-| docs/, doc/ | datasheet, plots, design notes, review tables |
+| layout/ | the core's layout script (Magic Tcl), its checks, the finger merge of the extraction and the picture |
+| runs/ | text records of sign-off and crossing runs |
+| doc/ | datasheet, plots, design notes, review table |

@@ -2,8 +2,11 @@
 
 Euplo turns a photodiode's average current into an output current proportional to its logarithm,
 200 nA per decade with its zero at 5 nA, and trims its own intercept each time it is enabled. All
-figures on this page are from the schematic (no block is drawn yet), from the sign-off run of
-`make test` unless a line names another run.
+figures on this page are from the sign-off run recorded in runs/signoff-euplo.txt
+(`signoff run signoff/euplo.toml`, as `make test` runs it), with the core (both log stages, their
+resistors and the normalizing loop's devices) drawn and simulated from its extraction, and the bias
+cell, trim DAC, switches, comparator and output mirror from their schematics, unless a line names
+another run.
 
 ## Pins
 
@@ -40,17 +43,31 @@ returns to the pin. Take en low to return the logic to idle (code 32).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fitted slope (nA/decade) | 202 | 209 | 194 |
-| conformity, 10 nA to 10 uA (dB) | -0.03 to +0.38 | -0.49 to +0.96 | -0.59 to +0.32 |
+| fitted slope (nA/decade) | 203.7 | 202.3 | 204.2 |
+| conformity after calibration, 10 nA to 10 uA (dB) | +0.03 to +0.78 | +0.03 to +0.60 | +0.02 to +0.88 |
+| intercept error after calibration, 30 mismatch draws (dB) | -0.03 to +0.30 | -0.15 to +0.26 | 0.00 to +0.33 |
+| intercept error before calibration, 30 draws (dB) | -1.15 to +0.19 | -1.50 to +0.11 | -0.75 to +0.30 |
+| final trim code, 30 draws | 30 to 60 | 31 to 63 | 28 to 51 |
+| slope change 0 to 70 C (%) | -0.16 | -0.15 | -0.43 |
 | calibration time from en (us) | 170 | 170 | 170 |
-| output error through 10 nA, 100 nA, 1 uA, 10 uA after calibration (dB) | -0.02 to +0.38 | -0.49 to +0.78 | -0.54 to +0.32 |
-| settling, 10 nA to 100 nA (us) | 4.7 | 4.7 | 5.2 |
-| least phase margin (deg) | 58 | 59 | 53 |
-| start-up at 10 nA from a supply ramp (us) | 180 | ngspice stops on the ramp | 133 |
-| supply current at 10 nA (uA) | 7.4 | | |
+| output error through 10 nA, 100 nA, 1 uA, 10 uA after calibration (dB) | +0.03 to +0.78 | +0.03 to +0.60 | +0.02 to +0.88 |
+| settling, 10 nA to 100 nA (us) | 11.2 | 11.1 | 11.9 |
+| output back within 1 dB after done, 10 nA (us) | 14.9 | 15.7 | 13.7 |
+| least phase margin of any loop (deg) | 52.9 | 57.6 | 50.0 |
+| start-up at 10 nA from a supply ramp (us) | 230 (limit 200) | over 300 | 140 |
+| supply current at 10 nA (uA) | 8.0 | | |
 
-The intercept error over 30 mismatch draws reaches 2.25 dB at ss_cold: the blocks are not yet
-sized for matching, and that row is pending.
+Not met: start-up at tt and ss_cold, calibration from a supply ramp (the reference stage recovers
+from its start-up too late; en must rise well after the supply has settled), one draw of 90 at
+trim code 63, and the slope, 1 to 2 % above 200 nA/decade (signoff/pending lists each with its
+cause). The intercept limit of +/-0.5 dB is met over the 90 draws.
+
+The core alone (`signoff run signoff/euplo_core.toml`, runs/signoff-euplo_core.txt) passes DRC in
+Magic and in the kit's KLayout deck, LVS against its schematic, and its law: IS1/IS2 against
+log10(Iin/Ib2) within -0.16 to +0.39 dB of the fitted line over the three corners. It measures
+234 x 468 um (0.11 mm2) with 6.6 pF of wiring capacitance.
+
+![core layout](plots/core_layout.png)
 
 ![transfer](plots/transfer.png)
 
@@ -58,4 +75,5 @@ sized for matching, and that row is pending.
 
 ![calibration](plots/calibration.png)
 
-The plots are typed out by doc/plots/plots.py from the sign-off run's tables (`make plots`).
+The plots are typed out by doc/plots/plots.py from the sign-off run's tables (`make plots`), and
+the layout picture by layout/plot.py from the drawn core.

@@ -2,7 +2,8 @@
 
 Each design failure met on the way, with its cause and its fix. Figures are from the schematic at
 the corner named, run with `signoff sim signoff/euplo.toml BENCH --corner CORNER`, unless a note
-says that a scratch bench of the block alone was used.
+says that a scratch bench of the block alone was used, or that the core was extracted. The notes
+of the first cut come first; the redesign of the gain path and the drawn core follow.
 
 ## Log stage (euplo_stage)
 
@@ -71,13 +72,13 @@ says that a scratch bench of the block alone was used.
   of euplo_calsw are large and inject their channel charge. Not fixed yet; it does not move the
   settled figures, and the ADC samples after done.
 
-## Open at the corners
+## Slope over the corners (first cut)
 
-- The fitted slope is 209 nA/decade at ss_cold, 202 at tt and 194 at ff_hot (conformity bench),
-  and conformity reads up to 0.96 dB at ss_cold. Cause: the gain of the stage is n(gate of M6) over
-  n(gate of M1), and the two gate levels differ by the PMOS shift; the reference stage samples
-  that ratio only between 5 and 50 nA. A fix to try: M1 and M2 in an isolated p-well biased at the
-  shift, so that they see the log devices' own gate-to-bulk voltages.
+- The fitted slope was 209 nA/decade at ss_cold, 202 at tt and 194 at ff_hot (conformity bench),
+  and conformity read up to 0.96 dB at ss_cold. Cause: the gain of the stage was n(gate of M6) over
+  n(gate of M1), and the two gate levels differed by the PMOS shift; the reference stage sampled
+  that ratio only between 5 and 50 nA. Fixed by the redesign below: M1 and M2 are pfets in their
+  own wells tied to their sources, so the floating source is the log devices' gate difference.
 
 ## Measurement scripts
 
@@ -143,3 +144,137 @@ says that a scratch bench of the block alone was used.
 - The settling figure first read the full window (20 us) at ff_hot. Cause: trapezoidal ringing in
   the ammeter current at one time point, taken as the final value. Fix: the bench integrates with
   gear and takes the final value as the mean over 36 to 40 us.
+
+## Gain path, redesigned (second cut)
+
+The first cut's intercept spread to the trim's rails after calibration (2.25 dB worst of 90 runs):
+calibration pins the output at 50 nA to the comparator's copy of Ib4, a decade above the 5 nA
+intercept, so a gain error d of the path from the stages to the pin moves the fitted zero crossing
+by 10 dB * d, and the first cut's path had a random sigma of about 14 %. The second cut takes
+devices out of the path instead of only enlarging them:
+
+- The stages' own M5 units are the normalizing loop's diodes: NC (gate on the input stage's g5) and
+  ND (gate on the reference stage's g5) share a source S, held near 10 mV by a triode sink NF under
+  the loop's feedback, which forces the bench's Ib4 straight into ND. The comparator's copy NE sits
+  beside ND in the core (same gate, same source). The turnaround mirrors, the M5C copies and the
+  Ib4 copies of the first cut are gone.
+- M1 and M2 are pfets, each in its own n-well tied to its own source, so that with I1 = I2 their
+  Vsg are equal whatever their law, and the floating source is the log devices' gate difference
+  alone. This also fixed the slope spread over corners of the first cut.
+- The reference stage runs at 500 nA and 50 nA with W/L half the input stage's, so that its log
+  devices sit near the middle of the input stage's current density range.
+- Cascodes on vn4 (about 0.7 V) put NC, ND, NE and both M5 units at one drain voltage near 0.3 V,
+  which leaves the output mirror its room at ss_cold.
+
+Gain-path budget. Sizes as drawn; sigma of each group's ratio at 0 C (n*UT = 31 mV), computed by
+hand from the kit's documented weak-inversion terms (nfet 7.8, pfet 6.5 mV*um/sqrt(WL),
+res_high_po 3.55 %*um/sqrt(WL)) and from the terms that the simulated models apply (nfet 3.36, pfet
+5.86 mV*um, res_high_po 2.06 %*um); the last column is the standard deviation of the ratio that the
+intercept bench prints for each group over its 30 draws (sign-off run of 2026-12-24, runs/signoff-euplo.txt, core extracted).
+
+| group | sizes | sigma, kit terms | sigma, model terms | sigma seen over 30 draws (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| loop diodes and pair: M5in, M5ref, NC, ND | 3 units of nfet W=500 L=1 nf=10 each (1500 um2) | 1.30 % | 0.56 % | core_gain_pct 0.71 / 0.82 / 0.59 % (mean +2.7 / +2.1 / +3.0 %) (with the reference stage and R1/R2) |
+| reference stage's offset against its 78 mV swing | M6r/M7r nfet 2 x W=450 L=0.5; M1r/M2r pfet W=200 L=10; M3r/M4r 3 units each | 0.80 % (0.63 mV) | 0.40 % (0.32 mV) | inside core_gain_pct |
+| R1 against R2 | 24 segments of res_high_po_1p41, L=108 and L=108.9, interleaved | 0.08 % | 0.05 % | inside core_gain_pct |
+| output mirror PO/PO2 | pfet 2 x (W=16 L=16) a side, cascoded | 1.2 % (weak-inversion bound) | 1.1 % (bound) | out_ratio_pct 0.55 / 0.58 / 0.50 % |
+| comparator's copy NE against ND | 3 units each | 0.92 % | 0.40 % | copy_ratio_pct 0.32 / 0.35 / 0.28 % |
+| N: r50 against r5 (bias cell, 10 units against 1) | pfet unit 3 x (W=1.6 L=19) under a W=2 L=0.5 cascode | | | n_ratio_pct 0.48 / 0.51 / 0.45 % |
+| cal source against the bench's 50 nA | one unit | | | cal_ratio_pct 0.84 / 0.87 / 0.78 % |
+
+By the kit's documented terms the path's sigma is about 2.2 %, three times the architecture's
+0.75 % budget; by the terms the models simulate it is about 1.4 % with the mirror's weak-inversion
+bound, and the draws show less because the output mirror runs in moderate inversion. The intercept
+row is met on the draws (see below); a silicon spread by the documented terms would be wider, and
+the loop and the copy are the groups to enlarge first (8000 um2 per loop device for 0.28 %).
+
+Recorded attempts on the intercept rows (intercept bench, 30 draws):
+
+1. Gain path redesigned, feeds 4 x 200 nA of W=4 L=8, pair pfet W=4 L=8 (schematic, tt): intercept
+   -0.25 to +0.14 dB (met), pre-calibration sigma 0.55 dB, codes 13 to 63: one draw on the rail.
+2. Feeds W=16 L=8 and a low-Vt pair W=16 L=8 against the pair's offset (schematic, tt): intercept
+   -0.14 to +0.25 dB, codes 25 to 51. Extracted core, every corner (sign-off run of 2026-12-24, runs/signoff-euplo.txt, core extracted): intercept -0.03 to +0.30 dB at tt, -0.15 to +0.26 dB at ss_cold, 0.00 to +0.33 dB at ff_hot (met);
+   codes 30 to 60, 31 to 63 and 28 to 51: one draw (ss_cold sample 1, precalibration -1.50 dB) on the rail, so row intercept_code is missed.
+
+The codes centre near 40 rather than 32 at tt and ss_cold, by the same amount on the schematic:
+the precalibration intercept reads -0.27 dB at tt, -0.44 dB at ss_cold and -0.06 dB at ff_hot on average. The DAC gives 5.13 nA at code 32 (tt,
+scratch operating point), so the offset is the input stage's. Its likely cause, read from the
+operating point: M4 of the stage mirror sits at M5's gate voltage while M3 sits at its diode's, and
+at low input current M5 carries only 2 IR, so M4's drain is some 80 mV below M3's; the mirror then
+delivers I2 a little under I1. The fix is a cascode under M4 (or M3 and M4 at one drain voltage),
+a change of the drawn core that is not yet made.
+
+The fitted slope is 203.7 nA/decade at tt, 202.3 at ss_cold and 204.2 at ff_hot (conformity,
+runs/signoff-euplo.txt), 1.1 to 2.1 % high against the +/-0.5 % aimed at, and the core alone reads the same
+(+2.3 % at tt and ss_cold, +1.8 % at ff_hot in core_law's fit, runs/signoff-euplo_core.txt). The
+reference resistor was drawn 0.8 % longer than the input stage's when the slope read 0.8 % low;
+the larger feeds and the low-Vt pair since moved it up. The fix is the reference segments about
+1.7 % shorter (L = 107.1 instead of 108.9), which would centre the three corners within
+-0.55 to +0.4 %, pull e(10 uA) down by about 0.35 dB and move the codes' centre down by about four
+LSB. Not made in this cut: it redraws the core and reruns every row; listed as slope_centre on
+signoff/pending.
+
+## Extracted core in the DC benches
+
+- With the core drawn, the intercept bench took about 5 minutes a draw on Magic's extraction
+  against 2 minutes on the schematic, and CI ran for close to two hours. Cause: the extraction
+  lists every finger as a device (685 fingers where the schematic has 60 devices), and each DC
+  point of this circuit needs hundreds of Newton iterations (below), so the model evaluations
+  dominate. Fix: layout/reduce.py merges each set of parallel fingers of the extraction (same
+  model, gate, bulk, length, finger width and the same two nets) into one device of nf fingers,
+  keeps every capacitance, and drops the dummies whose four terminals share a net; signoff/euplo.toml
+  simulates that netlist (`extracted`). Two operating points of the channel at tt took 14.7 s of
+  analysis on the full extraction, 3.8 s on the merged one and 3.5 s on the schematic, with the
+  outputs within 0.05 % (scratch decks). The kit's model cards refuse an nfet of 1500 um total
+  width (no bin), so a merged group stays at most 600 um wide.
+- A try to make the trim search continuous failed: the six operating points of the search were
+  replaced by one DC sweep of the code through its 64 values, each point starting from the last.
+  A draw took 4 minutes instead of 2: each code step flips DAC switches, which moves internal
+  nodes too far for the last solution to serve, and nearly every point fell back to gmin stepping.
+  Reverted; only the two operating points of the gain-path print became one two-point sweep.
+- Every cold operating point of the channel needs gmin stepping (about 700 to 1100 Newton
+  iterations at tt). Taken apart in scratch decks, the core alone with its loop node fixed converges
+  directly in 28 iterations; adding the bias cell, the normalizing loop or the switch cell each
+  makes it fail. With ngspice's source stepping instead (`option gminsteps=0`) the channel at
+  10 nA, code 32, tt lands on a second DC solution: the reference stage's pair off (its M1 drain at
+  8 mV), its M5 carrying both feeds, output 171 nA where 72 nA is right. Not fixed: the
+  reference stage needs a path that rules out that state in DC; listed on signoff/pending
+  (second_dc_state). The benches' operating points take ngspice's default order, whose gmin
+  stepping finds the intended state in the cases run.
+
+## Power-up of the reference stage
+
+- Start-up reads 230 us at tt against 200 us, and at ss_cold the output is not within 1 dB by
+  300 us (startup bench, extracted core; 242 us at tt on the schematic, so the drawn wiring is not
+  the cause). Calibration from a supply ramp ends at code 0 with en 100 us late at tt and ss_cold
+  (settled search 39 and 41). Cause, from probes of the ramp at tt and ss_cold: the reference
+  stage's feed gate line vpk carries about 30 pF (3600 um2 of feed gates) on 200 nA and needs about
+  50 us at ss_cold; as B rises it drags g7 up through M2r's 2000 um2 gate, M7r pulls r5 to 0 V and
+  50 nA needs some 28 us to lift it back; g5ref (about 40 pF of M5 and loop gates) overshoots, the
+  M5 units then empty A and B, and the stage sits with its pair off and M5 carrying both feeds
+  (the second DC state below) until the feeds recharge A and B through the pair's gate
+  capacitance in accumulation (about 17 pF each): 200 us at tt, 300 to 500 us at ss_cold. One LSB
+  is about 0.17 mV on g5ref, so the first decision, some 80 us after the ramp, needs that node
+  settled to a few tens of uV.
+- The bias lines themselves settle by 20 to 30 us at ss_cold (vn4 in 1 us, vp50, r50, r5, cal50
+  and dacref by 30 us); the DAC's gate line leaves Ib2 0.8 LSB low at 60 us and 0.02 LSB at 70 us.
+- Tried on a working copy and not kept: a start-up kick in the bias cell that pulls r5 up from vdd
+  while it is under about 0.4 V (low-Vt detector W=4 L=1, kick W=2 L=0.5). It removed the stuck
+  state in a probe at tt and lifted the ss_cold start-up to 201 us, but calibration from the ramp
+  at ss_cold still ended at 3 (search 41). Cause: the reference stage's own overshoot, which no
+  bias line reaches. Fix to build, in the reference stage: a detector on B that pulls g5 down while
+  B sits low (off at the operating point), and a kick that brings vpk up within 10 us, or smaller
+  feed devices; in a probe with both and the r5 kick, g5ref settled to 0.1 mV by about 80 us at
+  ss_cold. Not built: it changes the drawn core, and the rows stay pending (startup, calsim_ramp).
+- The ramp benches ran with gmin and abstol at 1e-15, kept from a time when ngspice stopped on the
+  ramp: with the extracted core the calibration ramp at tt and ff_hot did not finish in 30 minutes
+  (39 Newton iterations a time point). With the default tolerances (gear and KLU kept) the same
+  decks finish in 20 to 30 s at every corner, with no time step too small.
+
+Recorded attempts on startup (limit 200 us): 1. first cut, start-up sinks MKA/MKB against the
+stage's zero-current state: 180 us at tt, 133 us at ff_hot, ngspice stopped at ss_cold. 2. second
+cut, redesigned gain path (extracted core): 230 us at tt, 139 us at ff_hot, not settled by 300 us at
+ss_cold. 3. the r5 kick above (working copy): 201 us at ss_cold. On calsim_ramp (within 1 LSB):
+1. first cut: codes 63 and 48 at tt (DAC reference on 5 nA); 2. follower on the DAC's gate line:
+the DAC line settles by 70 us, but the reference stage (above) leaves code 0 at tt and ss_cold with
+en late; 3. the r5 kick: code 3 at ss_cold.
