@@ -132,7 +132,8 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Medium
      - Random gain taken at 23 dB per unit, 2.5 sigma; the gain path's total at 0.75 %.
      - ``make corners`` records conformity over 30 draws.
-     - Not run in this cut: make corners was not run on the redesigned path; conformity at the three corners 0.60 to 0.88 dB (S).
+     - Not run in this cut: make corners was not run on the redesigned path (signoff/pending,
+       conformity_draws); conformity at the three corners without mismatch 0.60 to 0.88 dB (S).
    * - B2
      - The moderate-inversion bend tilts the fitted line.
      - Medium
@@ -202,7 +203,9 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Low
      - Compensation at g5 through the M5 units' gate capacitance.
      - Row ``stability`` on the extracted core.
-     - Met (S): least 50.0 deg (ff_hot), 57 values, the DAC follower included; at 1.3 V, ss_cold, all margins positive, least 44.4 deg (runs/stability-1v3.txt), so no low-supply oscillation.
+     - Met (S): least 50.0 deg (ff_hot), 57 values, the DAC follower included; at 1.3 V, ss_cold, core extracted, every margin positive, least 44.4 deg at the
+       reference stage's M5 loop (runs/stability-1v3.txt): no low-supply oscillation, though that
+       loop sits under 45 deg at a supply outside the specification's 1.62 to 1.98 V.
    * - G8
      - Pin ib3 unused, the bench's node at 2001.8 V.
      - Low

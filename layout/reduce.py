@@ -12,8 +12,10 @@ device of nf fingers:
 Dummies with all four terminals on one net carry no current and load only that net; they are
 dropped, as LVS drops them. Resistor segments and every capacitor are written as read.
 
-Why: the channel's DC benches spend their time in the transistor models, and 685 fingers cost
-about three times the schematic's 60 devices at every Newton iteration. A device of nf fingers
+Why: the channel's DC benches spend their time in the transistor models, and the extraction's 633
+transistor lines (605 fingers and 28 dummies) cost about four times the schematic core's 86 devices
+at every Newton iteration (two operating points of the channel at tt: 14.7 s against 3.8 s of
+analysis). A device of nf fingers
 in the kit's model is the same current as nf parallel fingers, and its mismatch term scales with
 the total area, as the average of nf independent fingers does.
 

@@ -218,7 +218,8 @@ signoff/pending.
 
 - With the core drawn, the intercept bench took about 5 minutes a draw on Magic's extraction
   against 2 minutes on the schematic, and CI ran for close to two hours. Cause: the extraction
-  lists every finger as a device (685 fingers where the schematic has 60 devices), and each DC
+  lists every finger as a device (633 transistor lines, 605 fingers and 28 dummies, where the
+  schematic core has 86 devices), and each DC
   point of this circuit needs hundreds of Newton iterations (below), so the model evaluations
   dominate. Fix: layout/reduce.py merges each set of parallel fingers of the extraction (same
   model, gate, bulk, length, finger width and the same two nets) into one device of nf fingers,
@@ -227,6 +228,10 @@ signoff/pending.
   analysis on the full extraction, 3.8 s on the merged one and 3.5 s on the schematic, with the
   outputs within 0.05 % (scratch decks). The kit's model cards refuse an nfet of 1500 um total
   width (no bin), so a merged group stays at most 600 um wide.
+- The first build of the merged netlist stopped: `make core-layout` asked signoff/euplo.toml for
+  the named extraction, and that configuration already named the merged file that was still to be
+  written. Fix: the extraction is taken through signoff/euplo_core.toml, which simulates Magic's
+  own netlist.
 - A try to make the trim search continuous failed: the six operating points of the search were
   replaced by one DC sweep of the code through its 64 values, each point starting from the last.
   A draw took 4 minutes instead of 2: each code step flips DAC switches, which moves internal
@@ -245,8 +250,9 @@ signoff/pending.
 ## Power-up of the reference stage
 
 - Start-up reads 230 us at tt against 200 us, and at ss_cold the output is not within 1 dB by
-  300 us (startup bench, extracted core; 242 us at tt on the schematic, so the drawn wiring is not
-  the cause). Calibration from a supply ramp ends at code 0 with en 100 us late at tt and ss_cold
+  300 us (startup bench, extracted core, runs/signoff-euplo.txt; 242 us at tt on the schematic,
+  from `signoff sim signoff/euplo.toml startup --corner tt --schematic`, so the drawn wiring is
+  not the cause). Calibration from a supply ramp ends at code 0 with en 100 us late at tt and ss_cold
   (settled search 39 and 41). Cause, from probes of the ramp at tt and ss_cold: the reference
   stage's feed gate line vpk carries about 30 pF (3600 um2 of feed gates) on 200 nA and needs about
   50 us at ss_cold; as B rises it drags g7 up through M2r's 2000 um2 gate, M7r pulls r5 to 0 V and
@@ -266,6 +272,19 @@ signoff/pending.
   B sits low (off at the operating point), and a kick that brings vpk up within 10 us, or smaller
   feed devices; in a probe with both and the r5 kick, g5ref settled to 0.1 mV by about 80 us at
   ss_cold. Not built: it changes the drawn core, and the rows stay pending (startup, calsim_ramp).
+  Figures of the kick are from `signoff sim` of calsim and startup at ss_cold on the working copy,
+  core extracted; those of the probes from scratch ramp decks of the whole channel at code 32.
+- Failures met while trying those start-up aids (working copy, not in the product):
+  - The first r5 detector, a standard nfet of W/L 1, tripped at 0.59 V at ss_cold and 0.48 V at
+    ff_hot, where the kick then held r5 at 0.48 V with 222 nA instead of 50 nA. Cause: its
+    threshold sat above r5's settled level at ff_hot. Fix: a low-Vt detector of W/L 4 (trip
+    0.32 V at ff_hot, 0.42 V at ss_cold).
+  - The bias bench then read r50/r5 swinging by 486650 % and found no r5 floor at ff_hot. Cause:
+    the sweep started under the kick's floor. Fix: r5 judged from 0.5 V up.
+  - An ideal 3 uA pulse on vpk avoided the stuck state at ss_cold by its timing alone; the same kick
+    of transistors, settling vpk by 10 us, still left the stage stuck to 300 us. Cause: B's rise
+    still drags g7 and r5 down. The detector on B alone let the stage cycle twice (it fired at 50
+    and 90 us) and settle at 120 to 150 us. Both together settled g5ref by about 80 us in a probe.
 - The ramp benches ran with gmin and abstol at 1e-15, kept from a time when ngspice stopped on the
   ramp: with the extracted core the calibration ramp at tt and ff_hot did not finish in 30 minutes
   (39 Newton iterations a time point). With the default tolerances (gear and KLU kept) the same
