@@ -311,13 +311,19 @@ print nc10u
         # voltage at each decision against its settled value at the same trial code
         set text [deck_start "Euplo trim search" $skew]
         append text $sweep_source
-        append text "$control_start\n[search_lines {} {echo "trial_ib2 = $&v(xdut.ib2)"}]\n.endc"
+        append text "$control_start\n[search_lines {} {echo "trial_ib2 = $&v(xdut.ib2)"
+echo "trial_code = $trial"}]\n.endc"
         set log [simulate search $text]
         set search [value $log code]
         set settled [regexp -all -inline -line {^trial_ib2 = (\S+)} $log]
-        if {[llength $settled] != 12} {
-            puts stderr "channel: the search printed [expr {[llength $settled] / 2}] trial voltages, not 6"
+        set trials [regexp -all -inline -line {^trial_code = (\S+)} $log]
+        if {[llength $settled] != 12 || [llength $trials] != 12} {
+            puts stderr "channel: the search printed [expr {[llength $settled] / 2}] trial voltages and [expr {[llength $trials] / 2}] trial codes, not 6"
             exit 1
+        }
+        set settled_at {}
+        foreach {- code} $trials {- volts} $settled {
+            dict set settled_at [expr {int($code)}] $volts
         }
 
         # decisions fall on the clock edges E4 to E9, 90 us to 190 us with en at 20 us
@@ -327,11 +333,15 @@ print nc10u
         append text "ipd ph pd dc 10n\n"
         append text "$control_start\ntran 0.2u 230u\n"
         append text "meas tran tdone when v(done)=[expr {$vdd / 2}] rise=1\n"
-        foreach bit {0 1 2 3 4 5} {
-            append text "meas tran d$bit find v(d$bit) at=225u\n"
-        }
+        # the trial codes first: a measure named d0 would then stand for v(d0)
         foreach t $decisions k {1 2 3 4 5 6} {
             append text "meas tran vib2_$k find v(xdut.ib2) at=[expr {$t - 0.2e-6}]\n"
+            foreach bit {0 1 2 3 4 5} {
+                append text "meas tran d${bit}_$k find v(d$bit) at=[expr {$t - 0.2e-6}]\n"
+            }
+        }
+        foreach bit {0 1 2 3 4 5} {
+            append text "meas tran d$bit find v(d$bit) at=225u\n"
         }
         append text ".endc"
         set log [simulate cal $text]
@@ -342,6 +352,37 @@ print nc10u
             }
         }
 
+        # the logic's trial code at each decision; where a decision of the logic parted from the
+        # search's (a final code 1 LSB off), its later trials are codes that the search never set,
+        # and their settled Ib2 voltages come from operating points at those codes
+        set logic_trials {}
+        set missing {}
+        foreach k {1 2 3 4 5 6} {
+            set trial 0
+            foreach bit {0 1 2 3 4 5} {
+                if {[value $log d${bit}_$k] > $vdd / 2} {
+                    incr trial [expr {1 << $bit}]
+                }
+            }
+            lappend logic_trials $trial
+            if {![dict exists $settled_at $trial] && $trial ni $missing} {
+                lappend missing $trial
+            }
+        }
+        if {[llength $missing]} {
+            set text [deck_start "Euplo Ib2 node at the logic's own trial codes" $skew]
+            append text $sweep_source
+            append text "$control_start\nalterparam calon = 1\nalterparam cmpon = 1\n"
+            foreach trial $missing {
+                append text "alterparam code = $trial\nreset\nop\necho \"trial_ib2_$trial = \$&v(xdut.ib2)\"\n"
+            }
+            append text ".endc"
+            set extra [simulate trials $text]
+            foreach trial $missing {
+                dict set settled_at $trial [value $extra trial_ib2_$trial]
+            }
+        }
+
         # one LSB of the Ib2 node in volts, from the first two settled trials, 16 LSB apart
         set lsb_v [expr {abs([lindex $settled 3] - [lindex $settled 1]) / 16.0}]
         if {$lsb_v <= 0} {
@@ -349,9 +390,9 @@ print nc10u
             exit 1
         }
         set worst 0
-        foreach k {1 2 3 4 5 6} {
-            set error [expr {([value $log vib2_$k] - [lindex $settled [expr {2 * $k - 1}]]) / $lsb_v}]
-            puts stderr "channel: decision $k, Ib2 node [format %.3f $error] LSB from its settled value"
+        foreach k {1 2 3 4 5 6} trial $logic_trials {
+            set error [expr {([value $log vib2_$k] - [dict get $settled_at $trial]) / $lsb_v}]
+            puts stderr "channel: decision $k, trial code $trial, Ib2 node [format %.3f $error] LSB from its settled value"
             puts "settle_lsb = $error"
         }
         puts "done_us = [expr {([value $log tdone] - 20e-6) * 1e6}]"

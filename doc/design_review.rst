@@ -29,21 +29,21 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Each log device's gate driven from its drain through a level-shift follower.
      - Bench ``oppoint``, row ``log_vds`` (Vds - 4 UT of every log device at 10 nA, codes 0 and
        32), every corner; ``slope_tc`` at ff_hot.
-     - Met at every corner (S): least margin 0.115 V (ff_hot), 59 values.
+     - Met at every corner (S): least margin 0.115 V (ff_hot), 57 values.
    * - DR2
      - Moderate-inversion bend at 10 uA under-budgeted (about +1.3 dB).
      - High
      - Log devices at IC <= 0.005 at 10 uA; large gates kept off the low-current nodes.
      - Row ``core_law`` on the core alone (``benches/core.sp``, configuration
        ``signoff/euplo_core.toml``); ``conformity`` prints ``e10u_db``.
-     - Met (C): core_law -0.16 to +0.39 dB over the three corners; e(10 uA) of the channel 0.60 to 0.88 dB inside conformity (S).
+     - Met (C): core_law -0.15 to +0.38 dB over the three corners; e(10 uA) of the channel 0.20 to 0.48 dB inside conformity (S).
    * - DR3
      - The conformity budget had no slope line: 1 % of slope costs 0.23 dB at 10 uA.
      - High
      - Slope within +/-0.8 % at every corner; loop and reference stage sized for random slope
        error.
      - ``conformity`` prints ``slope_na``; tcltest case ``conformity-dr3``; ``make corners``.
-     - Open: fitted slope 203.7 (tt), 202.3 (ss_cold), 204.2 (ff_hot) nA/decade (S), +1.1 to +2.1 %; the reference resistor is to be drawn 1.7 % shorter (signoff/pending, slope_centre). Conformity met: 0.88 dB worst.
+     - Met (S): fitted slope 200.46 (tt), 199.07 (ss_cold), 200.95 (ff_hot) nA/decade, -0.47 to +0.48 %, with the reference segments drawn 107.02 um against the input stage's 108 (doc/design-notes.md); conformity 0.48 dB worst; over 30 draws at each corner the slope's sigma is 1.3 to 1.8 nA/decade (runs/conformity-draws.txt).
    * - DR4
      - The intercept figure was blind to slope.
      - High
@@ -56,14 +56,14 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Half-LSB offset while cal = 1; cascoded copies; budget against the bench's currents.
      - ``intercept`` prints ``residual_lsb``, ``cal_ratio_pct``, ``copy_ratio_pct``; bench
        ``bias``.
-     - Met (S): intercept_err within -0.15 to +0.33 dB over 90 draws; cal source sigma 0.78 to 0.87 %, copy 0.28 to 0.35 % over the draws.
+     - Met (S): intercept_err within -0.34 to +0.13 dB over 90 draws; cal source sigma 0.79 to 0.89 %, copy 0.31 to 0.39 % over the draws.
    * - DR6
      - The Ib2 node's settling and the matching spend each other.
      - High
      - Level shift drives the large gates; each new loop in the stability row.
      - ``cal`` prints ``settle_lsb`` (the Ib2 node's settling error at each decision); row
        ``cal_code``; ``stability`` at 10 nA and 10 uA.
-     - Met (S): cal_code 0 LSB in all nine runs; settle_lsb at most 0.07 LSB at any decision (ff_hot, skew -15).
+     - Met (S): cal_code within 1 LSB in all nine runs (1 at ss_cold, skew +15: the logic kept trial 24 where the search dropped it); settle_lsb at most 0.07 LSB at any decision (ff_hot, skew -15), each against the settled voltage at the logic's own trial code (runs/cal-settle.txt).
    * - DR7
      - The photodiode's dump and the output after done.
      - Medium
@@ -77,13 +77,13 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - en rises at least 60 us after vdd (a port requirement); the bias lines and the DAC
        reference start within that time.
      - ``calsim``: en with the supply and 100 us later; row ``calsim_ramp`` at every corner.
-     - Missed, pending (S): codes 0 against 39 and 41 with en late at tt and ss_cold; the reference stage recovers from its start-up too late (doc/design-notes.md, Power-up of the reference stage).
+     - Missed, pending (S): codes 0 against 36 and 38 with en late at tt and ss_cold, 9 against 32 at ff_hot with en raised with the supply; the reference stage recovers from its start-up too late (doc/design-notes.md, Power-up of the reference stage).
    * - DR9
      - Start-up from 10 nA on 2 pF.
      - High
      - Start-up row with en low, Iin = 10 nA, 200 us.
      - Row ``startup`` at every corner.
-     - Missed, pending (S): 230 us at tt, 139 us at ff_hot, not within 1 dB by 300 us at ss_cold; cause as for DR8.
+     - Missed, pending (S): 235 us at tt, 143 us at ff_hot, not within 1 dB by 300 us at ss_cold; cause as for DR8.
    * - Second reading, case 1
      - No row checked the trim code that the logic really reaches: a slow Ib2 node leaves the
        logic at 15 where the DC search finds 18.
@@ -100,7 +100,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
        the comparator's copy NE sits in the core, feeds and pairs enlarged, the output mirror
        2 x (16 x 16 um); budget table in doc/design-notes.md.
      - Row ``intercept_err`` over 30 draws at every corner, extracted core; ``intercept_code``.
-     - Met (S): -0.15 to +0.33 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.34 to +0.13 dB over 30 draws at each corner, core extracted.
    * - R2
      - The DAC's reference takes about 1.3 ms to start: codes 63 and 48 where 32 is right.
      - High
@@ -113,46 +113,47 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - High
      - The photodiode node's operating voltage lowered.
      - Row ``startup`` at every corner.
-     - Missed, pending (S): 230 us at tt, 139 us at ff_hot, not within 1 dB by 300 us at ss_cold; cause as for DR8.
+     - Missed, pending (S): 235 us at tt, 143 us at ff_hot, not within 1 dB by 300 us at ss_cold; cause as for DR8.
    * - R4
      - M1 of the input stage at 13 mV of Vds at 10 uA, ss_cold.
      - High
      - Floating pair as low-Vt pfets with their wells at their own sources; M3/M4 mirror on
        one nfet unit.
      - Row ``log_vds`` extended to M1 and M2 of both stages at 10 uA, every corner.
-     - Met at every corner (S): least margin 0.115 V (ff_hot), 59 values.
+     - Met at every corner (S): least margin 0.115 V (ff_hot), 57 values.
    * - R5
      - The trim range sits off-centre in dB: the worst draw needs code 59.
      - Medium
      - The input stage's offset shrunk (feeds 4 x W=16 L=8, low-Vt pair W=16 L=8).
      - Row ``intercept_code`` (1 to 62) over 30 draws at every corner.
-     - Missed, pending (S): 63 in one draw of 90 (ss_cold sample 1), codes 28 to 63; the codes centre near 40 (input-stage offset, doc/design-notes.md).
+     - Met (S): codes 27 to 51 (tt), 28 to 56 (ss_cold), 25 to 43 (ff_hot), after the slope was centred (DR3); the codes centre at 36, 38 and 32, the rest of the offset being the input stage's (doc/design-notes.md).
    * - B1
      - Conformity had no line for random gain.
      - Medium
      - Random gain taken at 23 dB per unit, 2.5 sigma; the gain path's total at 0.75 %.
      - ``make corners`` records conformity over 30 draws.
-     - Not run in this cut: make corners was not run on the redesigned path (signoff/pending,
-       conformity_draws); conformity at the three corners without mismatch 0.60 to 0.88 dB (S).
+     - Met: conformity over 30 fixed-seed draws at each corner -0.25 to +0.71 dB (tt), -0.36 to
+       +0.59 (ss_cold), -0.19 to +0.74 (ff_hot) (``signoff sim`` of conformity with 30 samples,
+       core extracted, runs/conformity-draws.txt); at the corners without mismatch 0.48 dB worst (S).
    * - B2
      - The moderate-inversion bend tilts the fitted line.
      - Medium
      - The bend's tilt has its own line; the bend's budget 0.15 dB.
      - ``conformity`` prints ``e10u_db`` and the slope.
-     - Printed (S): e(10 uA) 0.78 dB (tt), 0.60 (ss_cold), 0.88 (ff_hot), over the 0.15 dB budget, with the slope 1.1 to 2.1 % high (DR3).
+     - Printed (S): e(10 uA) 0.38 dB (tt), 0.20 (ss_cold), 0.48 (ff_hot), over the 0.15 dB budget; conformity is met with 0.52 dB to spare.
    * - B3
      - Two 4 us poles cannot settle a bit in 16 us.
      - High
      - Every pole from the Ib2 node to the comparator at 2 us or less.
      - Row ``cal_code`` with codes 18 and 47; ``settle_lsb`` of DR6.
-     - Met (S): cal_code 0 LSB in all nine runs; settle_lsb at most 0.07 LSB at any decision (ff_hot, skew -15).
+     - Met (S): cal_code within 1 LSB in all nine runs (1 at ss_cold, skew +15: the logic kept trial 24 where the search dropped it); settle_lsb at most 0.07 LSB at any decision (ff_hot, skew -15), each against the settled voltage at the logic's own trial code (runs/cal-settle.txt).
    * - B4
      - The sigma table missed kit terms (res_high_po, vth0 slope by bin, nfactor).
      - Medium
      - A line for R1 against R2 (both resistors interleaved in one array), kit terms by bin,
        sizes at 0 C.
      - Row ``intercept_err`` over 30 draws; the intercept bench prints each group's ratio.
-     - Met (S): -0.15 to +0.33 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.34 to +0.13 dB over 30 draws at each corner, core extracted.
    * - B5
      - A start-up current cannot settle the DAC reference; small units give 0.75 LSB of DNL
        sigma.
@@ -166,20 +167,20 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Feeds at Vsd >= Vdsat + 100 mV at 10 uA, ss_cold; low-Vt pair lowers A.
      - ``conformity`` and ``slope_tc`` at ss_cold; ``oppoint`` prints the pair's Vsd - 4 UT at
        10 uA.
-     - Met (S): log_vds holds the pair at 10 uA; conformity 0.60 dB at ss_cold; slope drift -0.15 %.
+     - Met (S): log_vds holds the pair at 10 uA; conformity 0.37 dB at ss_cold; slope drift -0.15 %.
    * - G2
      - Output mirror and Ib4 copies at 8 to 16 um2: gain sigma 7.4 %.
      - High
      - Ib4 copies removed (Ib4 straight into ND, the comparator's copy NE in the core); output
        mirror 2 x (16 x 16 um) with cascodes.
      - Row ``intercept_err``, 30 draws, every corner; ``out_ratio_pct`` printed.
-     - Met (S): -0.15 to +0.33 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.34 to +0.13 dB over 30 draws at each corner, core extracted.
    * - G3
      - ss_cold sensitivities of the reference stage (M4r 4.45 %/mV).
      - High
      - Reference pair W=200 L=10, mirror and loop units 1500 um2 a group.
      - Row ``intercept_err`` at ss_cold.
-     - Met (S): -0.15 to +0.33 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.34 to +0.13 dB over 30 draws at each corner, core extracted.
    * - G4
      - ff_hot: the common source S at 19.4 mV moves the loop ratio.
      - Medium
@@ -197,13 +198,13 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Medium
      - Smaller load on the Ib2 node (follower M7S of W=40 drives the large gates).
      - ``cal`` prints ``settle_lsb`` at each decision.
-     - Met (S): cal_code 0 LSB in all nine runs; settle_lsb at most 0.07 LSB at any decision (ff_hot, skew -15).
+     - Met (S): cal_code within 1 LSB in all nine runs (1 at ss_cold, skew +15: the logic kept trial 24 where the search dropped it); settle_lsb at most 0.07 LSB at any decision (ff_hot, skew -15), each against the settled voltage at the logic's own trial code (runs/cal-settle.txt).
    * - G7
      - Stage loop phase margin 46.3 deg at ff_hot, code 0, 10 uA.
      - Low
      - Compensation at g5 through the M5 units' gate capacitance.
      - Row ``stability`` on the extracted core.
-     - Met (S): least 50.0 deg (ff_hot), 57 values, the DAC follower included; at 1.3 V, ss_cold, core extracted, every margin positive, least 44.4 deg at the
+     - Met (S): least 49.8 deg (ff_hot), 58 values, the DAC follower included; at 1.3 V, ss_cold, core extracted, every margin positive, least 44.4 deg at the
        reference stage's M5 loop (runs/stability-1v3.txt): no low-supply oscillation, though that
        loop sits under 45 deg at a supply outside the specification's 1.62 to 1.98 V.
    * - G8

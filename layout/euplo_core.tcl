@@ -44,7 +44,7 @@ set devices(xref) {
     M7FF      nfet     1    16   1  m7f  vn  vss vss
     M1        pfet     200  10   10 d1   g6  a   a
     M2        pfet     200  10   10 g5   g7  b   b
-    R1        res      1.41 108.9 24 a   b   vss
+    R1        res      1.41 107.02 24 a  b   vss
     MKD       pfet     30   15   1  vpk  vpk kd  vdd
     MKD2      pfet     30   15   1  kd   vpk vdd vdd
     MKN       nfet     1    16   1  vpk  vn  vss vss

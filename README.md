@@ -53,25 +53,27 @@ rows add 30 fixed-seed mismatch draws at each corner.
 
 | row | limit | worst (core extracted) | where | status |
 |---|---|---|---|---|
-| intercept error after calibration, 30 draws | +/-0.5 dB | +0.33 dB | ff_hot, draw 7 | met |
-| intercept error before calibration, 30 draws | printed | -1.50 to +0.30 dB | | stretch |
-| log conformity, 10 nA to 10 uA | +/-1 dB | 0.88 dB | ff_hot | met |
+| intercept error after calibration, 30 draws | +/-0.5 dB | -0.34 dB | ss_cold, draw 18 | met |
+| intercept error before calibration, 30 draws | printed | -1.20 to +0.32 dB | | stretch |
+| log conformity, 10 nA to 10 uA | +/-1 dB | 0.48 dB | ff_hot | met |
 | slope change 0 to 70 C | +/-4 % | -0.43 % | ff_hot | met |
 | calibration done after enable | 200 us | 170 us | every corner | met |
 | settling, 10 nA to 100 nA | 50 us | 11.9 us | ff_hot | met |
 | supply current at 10 nA | 12 uA | 8.0 uA | tt | met |
-| whole channel with its logic, tt (function_typ) | +/-1 dB | 0.78 dB | tt | met |
-| whole channel with its logic, every corner | +/-1 dB | 0.88 dB | ff_hot | met |
-| phase margin of every loop | 45 deg | 50.0 deg | ff_hot | met |
-| start-up from a supply ramp at 10 nA | 200 us | 230 us (tt), over 300 us (ss_cold) | tt, ss_cold | missed, pending |
+| whole channel with its logic, tt (function_typ) | +/-1 dB | 0.38 dB | tt | met |
+| whole channel with its logic, every corner | +/-1 dB | 0.48 dB | ff_hot | met |
+| phase margin of every loop | 45 deg | 49.8 deg | ff_hot | met |
+| start-up from a supply ramp at 10 nA | 200 us | 235 us (tt), over 300 us (ss_cold) | tt, ss_cold | missed, pending |
 | model against transistors | +/-0.3 dB | | | not built, pending |
 | logic bench, reset test, flow | | | | not built, pending |
 
-The project's own rows: the logic's code against the DC search (0 LSB, every corner and skew), every
+The project's own rows: the logic's code against the DC search (within 1 LSB, every corner and skew), every
 log device's and floating pair's headroom (0.115 V least, ff_hot), the reference ratio N (10.000),
-the DAC's DNL over 30 draws (0.35 LSB) and its start-up, loop, load, step, current and leakage rows
-are met; the final code of each draw (63 in one draw of 90, ss_cold) and the calibration from a
-supply ramp (-41 LSB, ss_cold) are missed and pending. The core alone (signoff/euplo_core.toml,
+the DAC's DNL over 30 draws (0.35 LSB), the final code of each draw (25 to 56 over the 90 draws) and
+the DAC's start-up, loop, load, step, current and leakage rows are met; the calibration from a
+supply ramp (-38 LSB, ss_cold) is missed and pending. The fitted slope reads 199.07 to 200.95
+nA/decade over the corners (within +/-0.5 % of 200), and conformity over 30 mismatch draws at each
+corner -0.36 to +0.74 dB (runs/conformity-draws.txt). The core alone (signoff/euplo_core.toml,
 runs/signoff-euplo_core.txt) passes DRC, LVS and its law row, and its planted layout slip is caught.
 doc/design_review.rst lists each design-review finding with its run, and doc/design-notes.md each
 design failure met on the way. signoff/pending holds every row and part not met or not built.

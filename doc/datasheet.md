@@ -43,28 +43,30 @@ returns to the pin. Take en low to return the logic to idle (code 32).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fitted slope (nA/decade) | 203.7 | 202.3 | 204.2 |
-| conformity after calibration, 10 nA to 10 uA (dB) | +0.03 to +0.78 | +0.03 to +0.60 | +0.02 to +0.88 |
-| intercept error after calibration, 30 mismatch draws (dB) | -0.03 to +0.30 | -0.15 to +0.26 | 0.00 to +0.33 |
-| intercept error before calibration, 30 draws (dB) | -1.15 to +0.19 | -1.50 to +0.11 | -0.75 to +0.30 |
-| final trim code, 30 draws | 30 to 60 | 31 to 63 | 28 to 51 |
-| slope change 0 to 70 C (%) | -0.16 | -0.15 | -0.43 |
+| fitted slope (nA/decade) | 200.46 | 199.07 | 200.95 |
+| conformity after calibration, 10 nA to 10 uA (dB) | -0.05 to +0.38 | -0.10 to +0.37 | -0.04 to +0.48 |
+| conformity, 30 mismatch draws (dB, runs/conformity-draws.txt) | -0.25 to +0.71 | -0.36 to +0.59 | -0.19 to +0.74 |
+| intercept error after calibration, 30 mismatch draws (dB) | -0.28 to +0.11 | -0.34 to +0.08 | -0.21 to +0.13 |
+| intercept error before calibration, 30 draws (dB) | -0.90 to +0.22 | -1.20 to +0.16 | -0.57 to +0.32 |
+| final trim code, 30 draws | 27 to 51 | 28 to 56 | 25 to 43 |
+| slope change 0 to 70 C (%) | -0.15 | -0.15 | -0.43 |
 | calibration time from en (us) | 170 | 170 | 170 |
-| output error through 10 nA, 100 nA, 1 uA, 10 uA after calibration (dB) | +0.03 to +0.78 | +0.03 to +0.60 | +0.02 to +0.88 |
+| output error through 10 nA, 100 nA, 1 uA, 10 uA after calibration (dB) | -0.03 to +0.38 | -0.09 to +0.37 | -0.03 to +0.48 |
 | settling, 10 nA to 100 nA (us) | 11.2 | 11.1 | 11.9 |
-| output back within 1 dB after done, 10 nA (us) | 14.9 | 15.7 | 13.7 |
-| least phase margin of any loop (deg) | 52.9 | 57.6 | 50.0 |
-| start-up at 10 nA from a supply ramp (us) | 230 (limit 200) | over 300 | 140 |
+| output back within 1 dB after done, 10 nA (us) | 14.5 | 15.6 | 13.4 |
+| least phase margin of any loop (deg) | 52.5 | 57.3 | 49.8 |
+| start-up at 10 nA from a supply ramp (us) | 235 (limit 200) | over 300 | 143 |
 | supply current at 10 nA (uA) | 8.0 | | |
 
-Not met: start-up at tt and ss_cold, calibration from a supply ramp (the reference stage recovers
-from its start-up too late; en must rise well after the supply has settled), one draw of 90 at
-trim code 63, and the slope, 1 to 2 % above 200 nA/decade (signoff/pending lists each with its
-cause). The intercept limit of +/-0.5 dB is met over the 90 draws.
+Not met: start-up at tt and ss_cold, and calibration from a supply ramp (the reference stage
+recovers from its start-up too late; en must rise well after the supply has settled: with en 100 us
+after the ramp the logic ends at code 0 at tt and ss_cold); signoff/pending lists each with its
+cause. The intercept limit of +/-0.5 dB is met over the 90 draws, and every draw's code lies
+inside the trim range.
 
 The core alone (`signoff run signoff/euplo_core.toml`, runs/signoff-euplo_core.txt) passes DRC in
 Magic and in the kit's KLayout deck, LVS against its schematic, and its law: IS1/IS2 against
-log10(Iin/Ib2) within -0.16 to +0.39 dB of the fitted line over the three corners. It measures
+log10(Iin/Ib2) within -0.15 to +0.38 dB of the fitted line over the three corners. It measures
 234 x 468 um (0.11 mm2) with 6.6 pF of wiring capacitance.
 
 ![core layout](plots/core_layout.png)

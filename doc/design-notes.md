@@ -170,17 +170,17 @@ Gain-path budget. Sizes as drawn; sigma of each group's ratio at 0 C (n*UT = 31 
 hand from the kit's documented weak-inversion terms (nfet 7.8, pfet 6.5 mV*um/sqrt(WL),
 res_high_po 3.55 %*um/sqrt(WL)) and from the terms that the simulated models apply (nfet 3.36, pfet
 5.86 mV*um, res_high_po 2.06 %*um); the last column is the standard deviation of the ratio that the
-intercept bench prints for each group over its 30 draws (sign-off run of 2026-12-24, runs/signoff-euplo.txt, core extracted).
+intercept bench prints for each group over its 30 draws (sign-off run of 2026-12-24 22:34 UTC, runs/signoff-euplo.txt, core extracted).
 
 | group | sizes | sigma, kit terms | sigma, model terms | sigma seen over 30 draws (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|
-| loop diodes and pair: M5in, M5ref, NC, ND | 3 units of nfet W=500 L=1 nf=10 each (1500 um2) | 1.30 % | 0.56 % | core_gain_pct 0.71 / 0.82 / 0.59 % (mean +2.7 / +2.1 / +3.0 %) (with the reference stage and R1/R2) |
+| loop diodes and pair: M5in, M5ref, NC, ND | 3 units of nfet W=500 L=1 nf=10 each (1500 um2) | 1.30 % | 0.56 % | core_gain_pct 0.62 / 0.75 / 0.51 % (mean +0.9 / +0.3 / +1.2 %) (with the reference stage and R1/R2) |
 | reference stage's offset against its 78 mV swing | M6r/M7r nfet 2 x W=450 L=0.5; M1r/M2r pfet W=200 L=10; M3r/M4r 3 units each | 0.80 % (0.63 mV) | 0.40 % (0.32 mV) | inside core_gain_pct |
-| R1 against R2 | 24 segments of res_high_po_1p41, L=108 and L=108.9, interleaved | 0.08 % | 0.05 % | inside core_gain_pct |
-| output mirror PO/PO2 | pfet 2 x (W=16 L=16) a side, cascoded | 1.2 % (weak-inversion bound) | 1.1 % (bound) | out_ratio_pct 0.55 / 0.58 / 0.50 % |
-| comparator's copy NE against ND | 3 units each | 0.92 % | 0.40 % | copy_ratio_pct 0.32 / 0.35 / 0.28 % |
-| N: r50 against r5 (bias cell, 10 units against 1) | pfet unit 3 x (W=1.6 L=19) under a W=2 L=0.5 cascode | | | n_ratio_pct 0.48 / 0.51 / 0.45 % |
-| cal source against the bench's 50 nA | one unit | | | cal_ratio_pct 0.84 / 0.87 / 0.78 % |
+| R1 against R2 | 24 segments of res_high_po_1p41, L=108 and L=107.02, interleaved | 0.08 % | 0.05 % | inside core_gain_pct |
+| output mirror PO/PO2 | pfet 2 x (W=16 L=16) a side, cascoded | 1.2 % (weak-inversion bound) | 1.1 % (bound) | out_ratio_pct 0.56 / 0.59 / 0.51 % |
+| comparator's copy NE against ND | 3 units each | 0.92 % | 0.40 % | copy_ratio_pct 0.35 / 0.39 / 0.31 % |
+| N: r50 against r5 (bias cell, 10 units against 1) | pfet unit 3 x (W=1.6 L=19) under a W=2 L=0.5 cascode | | | n_ratio_pct 0.49 / 0.52 / 0.46 % |
+| cal source against the bench's 50 nA | one unit | | | cal_ratio_pct 0.85 / 0.89 / 0.79 % |
 
 By the kit's documented terms the path's sigma is about 2.2 %, three times the architecture's
 0.75 % budget; by the terms the models simulate it is about 1.4 % with the mirror's weak-inversion
@@ -195,24 +195,58 @@ Recorded attempts on the intercept rows (intercept bench, 30 draws):
 2. Feeds W=16 L=8 and a low-Vt pair W=16 L=8 against the pair's offset (schematic, tt): intercept
    -0.14 to +0.25 dB, codes 25 to 51. Extracted core, every corner (sign-off run of 2026-12-24, runs/signoff-euplo.txt, core extracted): intercept -0.03 to +0.30 dB at tt, -0.15 to +0.26 dB at ss_cold, 0.00 to +0.33 dB at ff_hot (met);
    codes 30 to 60, 31 to 63 and 28 to 51: one draw (ss_cold sample 1, precalibration -1.50 dB) on the rail, so row intercept_code is missed.
+3. Slope centred, reference segments 107.02 um (below), extracted core, every corner (sign-off run
+   of 2026-12-24 22:34 UTC, runs/signoff-euplo.txt): intercept -0.28 to +0.11 dB at tt, -0.34 to
+   +0.08 dB at ss_cold, -0.21 to +0.13 dB at ff_hot (met); codes 27 to 51, 28 to 56 and 25 to 43,
+   so row intercept_code is met, with ss_cold sample 1 at 56 where it read 63.
 
-The codes centre near 40 rather than 32 at tt and ss_cold, by the same amount on the schematic:
-the precalibration intercept reads -0.27 dB at tt, -0.44 dB at ss_cold and -0.06 dB at ff_hot on average. The DAC gives 5.13 nA at code 32 (tt,
-scratch operating point), so the offset is the input stage's. Its likely cause, read from the
+Before the slope was centred the codes centred near 40 rather than 32 at tt and ss_cold, by the
+same amount on the schematic; a slope 1.7 % high accounts for about four LSB of that (calibration
+fixes the output at 50 nA, a decade above the intercept), and with the slope centred they centre
+at 36, 38 and 32 over the draws. The precalibration intercept reads -0.25 dB at tt, -0.42 dB at
+ss_cold and -0.05 dB at ff_hot on average. The DAC gives 5.13 nA at code 32 (tt,
+scratch operating point), so the rest of the offset is the input stage's. Its likely cause, read from the
 operating point: M4 of the stage mirror sits at M5's gate voltage while M3 sits at its diode's, and
-at low input current M5 carries only 2 IR, so M4's drain is some 80 mV below M3's; the mirror then
-delivers I2 a little under I1. The fix is a cascode under M4 (or M3 and M4 at one drain voltage),
-a change of the drawn core that is not yet made.
+at low input current M5 carries only 2 IR, so M4's drain sits 74 mV below M3's at 10 nA and 30 mV
+below at the 50 nA calibration point (g5in 0.256 and 0.295 V against d1 0.330 and 0.325 V, scratch
+operating point of the schematic channel, tt, code 32); the mirror then delivers I2 a little under
+I1. The fix is M3 and M4 at one drain voltage. Cascodes gated on vn4 (0.71 V) would put both drains
+near 0.2 V and leave M4's cascode in triode at 10 nA, where g5in is 0.26 V, so it needs a lower
+cascode bias of its own; not made, as the codes now lie inside the trim range with 6 LSB to spare.
 
-The fitted slope is 203.7 nA/decade at tt, 202.3 at ss_cold and 204.2 at ff_hot (conformity,
-runs/signoff-euplo.txt), 1.1 to 2.1 % high against the +/-0.5 % aimed at, and the core alone reads the same
-(+2.3 % at tt and ss_cold, +1.8 % at ff_hot in core_law's fit, runs/signoff-euplo_core.txt). The
-reference resistor was drawn 0.8 % longer than the input stage's when the slope read 0.8 % low;
-the larger feeds and the low-Vt pair since moved it up. The fix is the reference segments about
-1.7 % shorter (L = 107.1 instead of 108.9), which would centre the three corners within
--0.55 to +0.4 %, pull e(10 uA) down by about 0.35 dB and move the codes' centre down by about four
-LSB. Not made in this cut: it redraws the core and reruns every row; listed as slope_centre on
-signoff/pending.
+The fitted slope was 203.7 nA/decade at tt, 202.3 at ss_cold and 204.2 at ff_hot (conformity,
+sign-off run of 19:13 UTC, core extracted), 1.1 to 2.1 % high against the +/-0.5 % aimed at, and the
+core alone read the same. The reference resistor had been drawn 0.8 % longer than the input stage's
+when the slope read 0.8 % low; the larger feeds and the low-Vt pair since moved it up. Fix: the
+reference segments shorter. The kit's res_high_po_1p41 reads 230 ohm per um of segment and 25.36
+kohm at 108.9 um (scratch operating point at tt), so the slope was taken as linear in the segment's
+resistance. Recorded figures (`signoff sim signoff/euplo.toml conformity --corner C --samples 0`,
+core redrawn and extracted each time):
+
+| reference segment | tt | ss_cold | ff_hot | codes (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| 108.9 um (before) | 203.7 (+1.9 %) | 202.3 (+1.2 %) | 204.2 (+2.1 %) | |
+| 107.15 um | 200.69 (+0.35 %) | 199.29 (-0.36 %) | 201.18 (+0.59 %) | 36 / 38 / 32 |
+| 107.02 um (kept) | 200.46 (+0.23 %) | 199.07 (-0.47 %) | 200.95 (+0.48 %) | 36 / 38 / 32 |
+
+The three corners now sit within +/-0.5 %, with 0.03 % to spare at ss_cold and ff_hot: the
+spread between the corners (0.95 %) is the stage's, not the resistor's, and the resistor only
+centres it. Conformity's e(10 uA) fell with it to 0.38, 0.20 and 0.48 dB (from 0.78, 0.60 and
+0.88), and the codes at the corners without mismatch moved down by about four LSB, which is the
+third recorded attempt on intercept_code (see the sign-off run in runs/signoff-euplo.txt).
+
+## Settling print of the cal bench
+
+- After the slope was centred, the cal bench printed the Ib2 node 8.0, 4.0 and 1.9 LSB from its
+  settled value at decisions 4 to 6 at ss_cold, skew +15 (sign-off run of 22:34 UTC). Cause: the
+  bench, not the node. The logic kept trial 24 at decision 3 where the DC search dropped it (final
+  codes 24 and 23, within the row's 1 LSB), and the bench compared each decision with the search's
+  trial at the same step, so from there on with other codes. Fix: the bench reads the logic's own
+  trial code from the d lines before each decision and takes the settled voltage at that code, with
+  an added operating point where the search never set it. The same case then reads within 0.004 LSB
+  at every decision (runs/cal-settle.txt). A first try of the fix stopped at ngspice's
+  "find(AT): out of interval": the final code's measures are named d0 to d5, and a measure of v(d0)
+  after them read the scalar d0. Fix: the decisions' measures come first.
 
 ## Extracted core in the DC benches
 
@@ -249,11 +283,12 @@ signoff/pending.
 
 ## Power-up of the reference stage
 
-- Start-up reads 230 us at tt against 200 us, and at ss_cold the output is not within 1 dB by
+- Start-up reads 235 us at tt against 200 us (230 us before the slope was centred), 143 us at
+  ff_hot, and at ss_cold the output is not within 1 dB by
   300 us (startup bench, extracted core, runs/signoff-euplo.txt; 242 us at tt on the schematic,
   from `signoff sim signoff/euplo.toml startup --corner tt --schematic`, so the drawn wiring is
   not the cause). Calibration from a supply ramp ends at code 0 with en 100 us late at tt and ss_cold
-  (settled search 39 and 41). Cause, from probes of the ramp at tt and ss_cold: the reference
+  (settled search 36 and 38), and at 9 at ff_hot with en raised with the supply (search 32). Cause, from probes of the ramp at tt and ss_cold: the reference
   stage's feed gate line vpk carries about 30 pF (3600 um2 of feed gates) on 200 nA and needs about
   50 us at ss_cold; as B rises it drags g7 up through M2r's 2000 um2 gate, M7r pulls r5 to 0 V and
   50 nA needs some 28 us to lift it back; g5ref (about 40 pF of M5 and loop gates) overshoots, the
