@@ -192,7 +192,10 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Medium
      - M4's drain held near M3's by the loop cascodes on vn4.
      - ``oppoint``; conformity at 10 nA.
-     - Partly open: M4 still sits at M5's gate voltage; the input-stage offset that centres the codes near 40 is read to it (doc/design-notes.md).
+     - Partly open: M4 still sits at M5's gate voltage, 74 mV below M3's drain at 10 nA and 30 mV
+       at 50 nA (scratch operating point of the schematic, tt, code 32; doc/design-notes.md); e(10 nA)
+       after calibration +0.36, +0.37 and +0.44 dB (transfer, S); the codes centre at 36, 38 and 32
+       over the draws and lie inside the trim range (S).
    * - G6
      - Ib2 node at code 0, ss_cold: tau 5.6 us; 0.52 LSB left at 20 us.
      - Medium
@@ -204,7 +207,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Low
      - Compensation at g5 through the M5 units' gate capacitance.
      - Row ``stability`` on the extracted core.
-     - Met (S): least 49.8 deg (ff_hot), 58 values, the DAC follower included; at 1.3 V, ss_cold, core extracted, every margin positive, least 44.4 deg at the
+     - Met (S): least 49.8 deg (ff_hot), 58 values, the DAC follower included; at 1.3 V, ss_cold, core extracted, every margin positive, least 44.5 deg at the
        reference stage's M5 loop (runs/stability-1v3.txt): no low-supply oscillation, though that
        loop sits under 45 deg at a supply outside the specification's 1.62 to 1.98 V.
    * - G8
@@ -212,7 +215,8 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Low
      - ib3 sets vn4 (ten units' diode through R1).
      - ``oppoint``; bench ``bias``.
-     - Fixed: ib3 is the vn4 diode's input.
+     - Fixed (S): ib3 is the vn4 diode's input; the bias bench reads the pin at 0.711 V and one vn4
+       unit at 196.4 nA at tt.
    * - G9
      - The channel has a second DC solution at 10 nA, code 32, tt: the reference pair off and its
        M5 carrying both feeds, output 171 nA where 72 nA is right. ngspice's source stepping

@@ -24,7 +24,7 @@ usage: reduce.py IN OUT
 import collections
 import sys
 
-MAX_WIDTH = 600.0   # um; the widest device of the schematic
+MAX_WIDTH = 600.0   # um; above the schematic's widest device (500 um); a merged nfet of 1500 um found no bin
 
 
 def logical_lines(text):
@@ -70,7 +70,7 @@ def main(src, dst):
                 total = {}
                 for name in ('ad', 'as', 'pd', 'ps'):
                     total[name] = sum(float(f[2].get(name, '0').replace('k', 'e3')) for f in fingers)
-                # the kit's models are binned up to about 1000 um of total width: a group wider
+                # a merged nfet of 1500 um found no bin in the kit's model cards: a group wider
                 # than MAX_WIDTH is split into equal devices
                 count = len(fingers)
                 parts = -(-count * float(width) // MAX_WIDTH) if count > 1 else 1

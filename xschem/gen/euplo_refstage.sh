@@ -34,29 +34,29 @@ mos M1 pfet_01v8 0 600 200 10 10 d1 g6 a a "own n-well at A; 2000 um2 for 0.13 m
 mos M2 pfet_01v8 200 600 200 10 10 g5 g7 b b "equal to M1, own n-well at B"
 # R1 from A to B in 24 series segments, as drawn
 res141 R1A 0 2000 107.02 a r1 vss "0.8 % shorter than the input stage's R, segment by segment: with it 0.8 % longer the fitted slope read 202.3 to 204.2 nA/decade over the corners; 107.02 um centres them on 200; interleaved, R2/R1 holds to 0.05 %"
-res141 R1B 60 2000 107.02 r1 r2 vss
-res141 R1C 120 2000 107.02 r2 r3 vss
-res141 R1D 180 2000 107.02 r3 r4 vss
-res141 R1E 240 2000 107.02 r4 r5 vss
-res141 R1F 300 2000 107.02 r5 r6 vss
-res141 R1G 360 2000 107.02 r6 r7 vss
-res141 R1H 420 2000 107.02 r7 r8 vss
-res141 R1I 480 2000 107.02 r8 r9 vss
-res141 R1J 540 2000 107.02 r9 r10 vss
-res141 R1K 600 2000 107.02 r10 r11 vss
-res141 R1L 660 2000 107.02 r11 r12 vss
-res141 R1M 720 2000 107.02 r12 r13 vss
-res141 R1N 780 2000 107.02 r13 r14 vss
-res141 R1O 840 2000 107.02 r14 r15 vss
-res141 R1P 900 2000 107.02 r15 r16 vss
-res141 R1Q 960 2000 107.02 r16 r17 vss
-res141 R1R 1020 2000 107.02 r17 r18 vss
-res141 R1S 1080 2000 107.02 r18 r19 vss
-res141 R1T 1140 2000 107.02 r19 r20 vss
-res141 R1U 1200 2000 107.02 r20 r21 vss
-res141 R1V 1260 2000 107.02 r21 r22 vss
-res141 R1W 1320 2000 107.02 r22 r23 vss
-res141 R1X 1380 2000 107.02 r23 b vss
+res141 R1B 60 2000 107.02 r1 r2 vss "as R1A"
+res141 R1C 120 2000 107.02 r2 r3 vss "as R1A"
+res141 R1D 180 2000 107.02 r3 r4 vss "as R1A"
+res141 R1E 240 2000 107.02 r4 r5 vss "as R1A"
+res141 R1F 300 2000 107.02 r5 r6 vss "as R1A"
+res141 R1G 360 2000 107.02 r6 r7 vss "as R1A"
+res141 R1H 420 2000 107.02 r7 r8 vss "as R1A"
+res141 R1I 480 2000 107.02 r8 r9 vss "as R1A"
+res141 R1J 540 2000 107.02 r9 r10 vss "as R1A"
+res141 R1K 600 2000 107.02 r10 r11 vss "as R1A"
+res141 R1L 660 2000 107.02 r11 r12 vss "as R1A"
+res141 R1M 720 2000 107.02 r12 r13 vss "as R1A"
+res141 R1N 780 2000 107.02 r13 r14 vss "as R1A"
+res141 R1O 840 2000 107.02 r14 r15 vss "as R1A"
+res141 R1P 900 2000 107.02 r15 r16 vss "as R1A"
+res141 R1Q 960 2000 107.02 r16 r17 vss "as R1A"
+res141 R1R 1020 2000 107.02 r17 r18 vss "as R1A"
+res141 R1S 1080 2000 107.02 r18 r19 vss "as R1A"
+res141 R1T 1140 2000 107.02 r19 r20 vss "as R1A"
+res141 R1U 1200 2000 107.02 r20 r21 vss "as R1A"
+res141 R1V 1260 2000 107.02 r21 r22 vss "as R1A"
+res141 R1W 1320 2000 107.02 r22 r23 vss "as R1A"
+res141 R1X 1380 2000 107.02 r23 b vss "as R1A"
 
 # feeds of A and B from vdd: their difference is a gain error here, so they are long and matched
 mos MKD pfet_01v8 600 600 30 15 1 vpk vpk kd vdd "feed diode, upper half: 200 nA from one vn unit"

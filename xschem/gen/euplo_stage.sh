@@ -34,29 +34,29 @@ mos M1 pfet_01v8_lvt 0 600 16 8 1 d1 g6 a a "own n-well at A; low Vt leaves 0.2 
 mos M2 pfet_01v8_lvt 200 600 16 8 1 g5 g7 b b "equal to M1, own n-well at B; W/L 2 keeps Vds above 0.1 V at ff_hot"
 # R1 from A to B in 24 series segments, as drawn
 res141 R1A 0 2000 108 a r1 vss "600 k in 24 segments of 108 um, W 1.41: IR = n UT ln(Iin/Ib2)/R, 0.5 uA at 10 uA and ff_hot"
-res141 R1B 60 2000 108 r1 r2 vss
-res141 R1C 120 2000 108 r2 r3 vss
-res141 R1D 180 2000 108 r3 r4 vss
-res141 R1E 240 2000 108 r4 r5 vss
-res141 R1F 300 2000 108 r5 r6 vss
-res141 R1G 360 2000 108 r6 r7 vss
-res141 R1H 420 2000 108 r7 r8 vss
-res141 R1I 480 2000 108 r8 r9 vss
-res141 R1J 540 2000 108 r9 r10 vss
-res141 R1K 600 2000 108 r10 r11 vss
-res141 R1L 660 2000 108 r11 r12 vss
-res141 R1M 720 2000 108 r12 r13 vss
-res141 R1N 780 2000 108 r13 r14 vss
-res141 R1O 840 2000 108 r14 r15 vss
-res141 R1P 900 2000 108 r15 r16 vss
-res141 R1Q 960 2000 108 r16 r17 vss
-res141 R1R 1020 2000 108 r17 r18 vss
-res141 R1S 1080 2000 108 r18 r19 vss
-res141 R1T 1140 2000 108 r19 r20 vss
-res141 R1U 1200 2000 108 r20 r21 vss
-res141 R1V 1260 2000 108 r21 r22 vss
-res141 R1W 1320 2000 108 r22 r23 vss
-res141 R1X 1380 2000 108 r23 b vss
+res141 R1B 60 2000 108 r1 r2 vss "as R1A"
+res141 R1C 120 2000 108 r2 r3 vss "as R1A"
+res141 R1D 180 2000 108 r3 r4 vss "as R1A"
+res141 R1E 240 2000 108 r4 r5 vss "as R1A"
+res141 R1F 300 2000 108 r5 r6 vss "as R1A"
+res141 R1G 360 2000 108 r6 r7 vss "as R1A"
+res141 R1H 420 2000 108 r7 r8 vss "as R1A"
+res141 R1I 480 2000 108 r8 r9 vss "as R1A"
+res141 R1J 540 2000 108 r9 r10 vss "as R1A"
+res141 R1K 600 2000 108 r10 r11 vss "as R1A"
+res141 R1L 660 2000 108 r11 r12 vss "as R1A"
+res141 R1M 720 2000 108 r12 r13 vss "as R1A"
+res141 R1N 780 2000 108 r13 r14 vss "as R1A"
+res141 R1O 840 2000 108 r14 r15 vss "as R1A"
+res141 R1P 900 2000 108 r15 r16 vss "as R1A"
+res141 R1Q 960 2000 108 r16 r17 vss "as R1A"
+res141 R1R 1020 2000 108 r17 r18 vss "as R1A"
+res141 R1S 1080 2000 108 r18 r19 vss "as R1A"
+res141 R1T 1140 2000 108 r19 r20 vss "as R1A"
+res141 R1U 1200 2000 108 r20 r21 vss "as R1A"
+res141 R1V 1260 2000 108 r21 r22 vss "as R1A"
+res141 R1W 1320 2000 108 r22 r23 vss "as R1A"
+res141 R1X 1380 2000 108 r23 b vss "as R1A"
 
 # feeds of A and B from vdd, equal: their difference adds to M5 as an offset
 mos MKD pfet_01v8 600 600 16 8 1 vpk vpk vdd vdd "diode of the feeds: one vn unit, 200 nA"

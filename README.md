@@ -73,7 +73,11 @@ the DAC's DNL over 30 draws (0.35 LSB), the final code of each draw (25 to 56 ov
 the DAC's start-up, loop, load, step, current and leakage rows are met; the calibration from a
 supply ramp (-38 LSB, ss_cold) is missed and pending. The fitted slope reads 199.07 to 200.95
 nA/decade over the corners (within +/-0.5 % of 200), and conformity over 30 mismatch draws at each
-corner -0.36 to +0.74 dB (runs/conformity-draws.txt). The core alone (signoff/euplo_core.toml,
+corner -0.36 to +0.74 dB (runs/conformity-draws.txt). Outside CI, `make crossings` (runs/crossings-20261225T0037Z.txt, core
+extracted) meets every binding row it judges at slow and cold, fast and hot at 1.62 V, and both with
+the resistors and capacitors at the other extreme: conformity 0.57 dB worst (ff, high R and C; the
+0.5 dB stretch row is missed there), least
+phase margin 48.4 deg (ss, low R and C), log devices' headroom 0.115 V, N 10.000. The core alone (signoff/euplo_core.toml,
 runs/signoff-euplo_core.txt) passes DRC, LVS and its law row, and its planted layout slip is caught.
 doc/design_review.rst lists each design-review finding with its run, and doc/design-notes.md each
 design failure met on the way. signoff/pending holds every row and part not met or not built.

@@ -32,7 +32,11 @@ UT*ln(Iin/Ib2) drives a current through a res_high_po resistor. The reference st
 with 50 nA and 5 nA, and the normalizing loop divides the two, so the output is
 Ib4*ln(Iin/Ib2)/ln(10) whatever UT, n and R are.
 
-Raise en at least 60 us after vdd and the bias currents are valid. One edge later the logic
+Raise en at least 60 us after vdd and the bias currents are valid (the specification's timing).
+In this cut that is not enough: with en 100 us after the supply ramp the calibration ends at code
+0 at tt and ss_cold (calsim bench, runs/signoff-euplo.txt), because the reference stage has not
+finished its start-up; how late en must come has not been measured, so enable after the output
+has settled (over 300 us at ss_cold). One edge later the logic
 switches the input stage to the 50 nA cal source (the photodiode then feeds a replica, so its node
 keeps its voltage) and the output to the comparator. The logic then decides the six bits of the
 DAC that sets Ib2, MSB first, one per 20 us clock period, with Ib2 lowered by half an LSB so that

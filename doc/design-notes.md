@@ -229,7 +229,9 @@ core redrawn and extracted each time):
 | 107.15 um | 200.69 (+0.35 %) | 199.29 (-0.36 %) | 201.18 (+0.59 %) | 36 / 38 / 32 |
 | 107.02 um (kept) | 200.46 (+0.23 %) | 199.07 (-0.47 %) | 200.95 (+0.48 %) | 36 / 38 / 32 |
 
-The three corners now sit within +/-0.5 %, with 0.03 % to spare at ss_cold and ff_hot: the
+The three corners without mismatch now sit within +/-0.5 %, with 0.03 % to spare at ss_cold and
+ff_hot (over 30 draws at each corner the slope's sigma is 1.3 to 1.8 nA/decade,
+runs/conformity-draws.txt): the
 spread between the corners (0.95 %) is the stage's, not the resistor's, and the resistor only
 centres it. Conformity's e(10 uA) fell with it to 0.38, 0.20 and 0.48 dB (from 0.78, 0.60 and
 0.88), and the codes at the corners without mismatch moved down by about four LSB, which is the
