@@ -2,7 +2,9 @@
 // euplo_cal: calibration SAR
 
 // cmp is sampled without a synchroniser: the comparator has decided 4 us before each edge of the
-// 20 us bit period. en comes from outside and gets one synchronising flop.
+// 20 us bit period. en low clears the machine at once, clock or no clock, so the input and the
+// output return to the photodiode and the pin even when the clock has stopped; en's rise is taken
+// through one synchronising flop, which alone can see the clear's release near an edge.
 module euplo_cal (
     input  logic       clk,
     input  logic       rst_n,
@@ -27,8 +29,12 @@ module euplo_cal (
     logic       en_s;      // en after its synchronising flop
     logic [5:0] trial;     // one-hot: the bit under trial
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // clear from either pin
+    logic clear_n;
+    assign clear_n = rst_n & en;
+
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             en_s   <= 1'b0;
             state  <= S_IDLE;
             trial  <= 6'b000000;
@@ -37,15 +43,8 @@ module euplo_cal (
             cmp_en <= 1'b0;
             done   <= 1'b0;
         end else begin
-            en_s <= en;
-            if (!en_s) begin
-                state  <= S_IDLE;
-                trial  <= 6'b000000;
-                d      <= MID;
-                cal    <= 1'b0;
-                cmp_en <= 1'b0;
-                done   <= 1'b0;
-            end else begin
+            en_s <= 1'b1;
+            if (en_s) begin
                 case (state)
                     S_IDLE: begin                         // E2
                         state  <= S_SETTLE;
