@@ -12,7 +12,7 @@ SIGNOFF    ?= signoff
 
 LEAF_NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim typ corners crossings cal-sim test tcltest clean plots schematics
+.PHONY: all netlists cosim typ corners crossings cal-sim test tcltest clean plots schematics model sweep osdi
 
 all: netlists cosim
 
@@ -36,15 +36,15 @@ $(BUILD)/cosim/euplo_cal.vvp: rtl/euplo_cal_cosim.sv rtl/euplo_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# whole channel at 27 C, typical
-typ: netlists cosim
+# whole channel at 27 C, typical, with the core drawn and extracted
+typ: netlists cosim core-layout
 	@for bench in transfer intercept conformity settling idd; do \
-	  echo "== $$bench (tt, schematic)"; \
+	  echo "== $$bench (tt, core extracted)"; \
 	  $(SIGNOFF) sim signoff/euplo.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # every bench at the three corners, then conformity and transfer over 30 fixed-seed draws
-corners: netlists cosim
+corners: netlists cosim core-layout
 	@mkdir -p runs
 	@stamp=$$(date -u +%Y%m%dT%H%MZ); log=runs/corners-$$stamp.txt; \
 	for bench in intercept conformity slope_tc cal transfer settling idd startup; do \
@@ -74,11 +74,50 @@ crossings: netlists cosim core-layout
 	echo "recorded in $$log"
 
 # power-up sequence with the logic in d_cosim: make cal-sim CORNER=ss T=70
-cal-sim: netlists cosim
+cal-sim: netlists cosim core-layout
 	@corner=$$(case "$(CORNER)" in tt) echo tt;; ss|ss_cold) echo ss_cold;; ff|ff_hot) echo ff_hot;; \
 	  *) echo "unknown CORNER $(CORNER): tt, ss or ff" >&2; exit 1;; esac) || exit 1; \
 	at=$${T:+--at temp=$(T)}; \
 	$(SIGNOFF) sim signoff/euplo.toml calsim --corner $$corner $$at
+
+# the channel's model compiled for other benches (the model bench compiles its own copy)
+osdi: $(BUILD)/model/euplo.osdi
+
+$(BUILD)/model/euplo.osdi: model/euplo.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the model bench at the three corners: fit, card, model against the transistors; then the
+# parameters by corner
+MODEL_CORNERS := tt ss_cold ff_hot
+model: netlists core-layout
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "== $(SIGNOFF) sim signoff/euplo.toml model --corner $$corner"; \
+	  rm -rf $(BUILD)/model/$$corner; \
+	  $(SIGNOFF) sim signoff/euplo.toml model --corner $$corner --out $(BUILD)/model/$$corner || exit 1; \
+	done
+	tclsh model/table.tcl $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/$(corner)/spec/model/$(corner))
+
+# full conformity sweep on the model, 1 nA to 30 uA at 50 points a decade, each with the
+# parameters that the model bench fits at that corner and temperature; recorded, failures too
+SWEEPS := tt: ss_cold: ff_hot: tt:35 tt:50
+sweep: netlists core-layout
+	@mkdir -p runs; log=runs/conformity-sweep.txt; failed=0; \
+	echo "# make sweep, $$(date -u '+%Y-%m-%d %H:%M') UTC, on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')" > $$log; \
+	echo "# core: build/layout/euplo_core.reduced.spice (extracted); other cells from their schematics" >> $$log; \
+	for case in $(SWEEPS); do \
+	  corner=$${case%%:*}; temp=$${case#*:}; name=$$corner$${temp:+_$${temp}c}; at=$${temp:+--at temp=$$temp}; \
+	  rm -rf $(BUILD)/sweep/$$name; \
+	  command="$(SIGNOFF) sim signoff/euplo.toml model --corner $$corner$${at:+ $$at} --out $(BUILD)/sweep/$$name"; \
+	  echo | tee -a $$log; echo "== $$command   ($$(date -u '+%H:%M:%S') UTC)" | tee -a $$log; \
+	  $$command 2>&1 | tee -a $$log; rc=$${PIPESTATUS[0]}; \
+	  run=$$(ls -d $(BUILD)/sweep/$$name/spec/model/*/ 2>/dev/null | head -n 1); run=$${run%/}; \
+	  if [ $$rc -ne 0 ] || [ -z "$$run" ]; then echo "FAILED: the model bench exited $$rc" | tee -a $$log; failed=1; continue; fi; \
+	  echo "== tclsh model/sweep.tcl $$run   ($$(date -u '+%H:%M:%S') UTC)" | tee -a $$log; \
+	  tclsh model/sweep.tcl $$run 2>&1 | tee -a $$log; \
+	  if [ $${PIPESTATUS[0]} -ne 0 ]; then echo "FAILED: the sweep exited non-zero" | tee -a $$log; failed=1; fi; \
+	done; \
+	echo "# done $$(date -u '+%H:%M:%S') UTC" >> $$log; echo "recorded in $$log"; exit $$failed
 
 # the logic's own check, the measurement tests, then sign-off on every configuration
 tcltest:
@@ -94,13 +133,21 @@ test: netlists cosim core-layout tcltest
 clean:
 	rm -rf $(BUILD)
 
+# calibration logic through the stock OpenROAD flow, timed at slow and fast
+.PHONY: flow reset
+flow:
+	bash flow/run.sh
+
+# reset test of the calibration logic in Icarus, RTL and gates
+reset:
+	bash tb/run_reset.sh
+
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:
 	python3 doc/plots/plots.py build/signoff/euplo/spec
 
-# type out the generated schematics again from xschem/gen
+# type out the DAC and bias arrays again from xschem/gen (the other leaves are drawn in xschem)
 schematics:
-	for cell in stage refstage norm calsw cmp; do bash xschem/gen/euplo_$$cell.sh > xschem/euplo_$$cell.sch; done
 	python3 xschem/gen/euplo_bias.py xschem
 	python3 xschem/gen/euplo_dac.py xschem
 

@@ -562,6 +562,37 @@ echo "trial_code = $trial"}]\n.endc"
         puts "final_na = [expr {$final * 1e9}]"
         puts [measure startup.tcl $dir/startup.dat 9e-6 $final 1]
     }
+    dcstate {
+        # the channel at 10 nA, code 32, three ways: ngspice's default operating point, source
+        # stepping alone, and a transient from the reference stage's pair-off state (B and A
+        # held low and g5ref high at the start)
+        set a [inner xref a]
+        set b [inner xref b]
+        set g5 [core_net xref g5]
+        set body "vsup vdd 0 {vdd}\nipd ph pd dc 10n\n.include $root/benches/static.inc\n"
+        set probe "let out = i(vadc)\nlet vb = v($b)\nprint out vb\n"
+        set text [deck_start "Euplo DC state, default operating point"]
+        append text $body "$control_start\nop\n$probe.endc"
+        set log [simulate dcstate_default $text]
+        set out_default [value $log out]
+        puts "out_default_na = [expr {$out_default * 1e9}]"
+        puts "b_default_v = [value $log vb]"
+        set text [deck_start "Euplo DC state, source stepping"]
+        append text $body "$control_start\noption gminsteps=0\noption noopiter\nop\n$probe.endc"
+        set log [simulate dcstate_source $text]
+        puts "out_source_na = [expr {[value $log out] * 1e9}]"
+        puts "b_source_v = [value $log vb]"
+        set text [deck_start "Euplo DC state, from the pair-off state"]
+        append text $body ".ic v($b)=0.02 v($a)=0.25 v($g5)=0.41\n"
+        append text "$control_start\noption method=gear\noption klu\ntran 0.2u 400u\n"
+        append text "meas tran out find i(vadc) at=400u\nmeas tran vb find v($b) at=400u\nmeas tran b50 find v($b) at=50u\n.endc"
+        set log [simulate dcstate_off $text]
+        set out_off [value $log out]
+        puts "out_from_off_na = [expr {$out_off * 1e9}]"
+        puts "off_err_db = [expr {($out_off - $out_default) / 20e-9}]"
+        puts "b_from_off_v = [value $log vb]"
+        puts "b_from_off_50us_v = [value $log b50]"
+    }
     stability {
         # each loop broken at one gate by 1 GH, driven there through 1 F, and loaded on the
         # driving side by a dummy of the broken device, so both sides keep their impedance

@@ -222,11 +222,14 @@ alone); a scratch or ``signoff sim`` run is named where used.
        M5 carrying both feeds, output 171 nA where 72 nA is right. ngspice's source stepping
        lands there; its gmin stepping, run on the same deck, finds 72 nA.
      - Medium
-     - Not fixed: the reference stage needs a path that rules out the off state in DC. Whether
-       a supply ramp can reach it is judged by the power-up transients (rows ``startup`` and
-       ``calsim_ramp``), which reach the intended output.
-     - Scratch operating point (``option gminsteps=0``) at tt; row ``startup``.
-     - Open, on signoff/pending as ``second_dc_state``.
+     - A start-up detector in the reference stage: MDET on B lifts node x while B sits low,
+       and MPD then pulls g5 down, so M5 cannot hold A and B empty.
+     - Row ``pair_off_recovery`` (bench ``dcstate``: default and source-stepping operating points,
+       and a 400 us transient started from the pair-off state); row ``startup``.
+     - Fixed (working copy, core extracted): started from the pair-off state the channel was
+       still at 8.5 nA (tt), 11.9 nA (ss_cold) and 40.9 nA (ff_hot) 400 us later without the
+       detector, where 71.2, 73.4 and 69.0 nA are right; with it, at its DC value to the printed digits
+       at the three corners. Source stepping finds the intended state with and without it.
 
 Bad input at the typical corner
 -------------------------------
@@ -250,5 +253,9 @@ badinput --corner tt`` (benches/channel.tcl, mode badinput), before the gain pat
      - the logic returns to idle: code 32, cal low, done low
    * - clock stopped mid-calibration (after five edges)
      - done stays low; cal stays high with the code at 48 partly decided, so the output stays
-       routed to the comparator until the clock returns or en falls. Listed miss (signoff/pending,
-       ``clock_stop``): the channel gives no output while the clock is stopped
+       routed to the comparator. In the first logic en reached the machine only through its
+       synchronising flop, so lowering en did nothing until the clock returned. Fixed: en low now
+       clears the logic at once; the logic bench (row ``logic_bench``, scenarios ``clock_stop`` and
+       ``clock_stop_en``) checks that the calibration holds through a 100 us stop and then ends
+       on the right code, and that en falling during a stop returns the input and output to the
+       pins within 1.5 us

@@ -56,6 +56,12 @@ set devices(xref) {
     M4[ABC]   nfet     500  1    10 g5   d1  vss vss
     M5K       nfet     20   0.5  2  b    vnc b5  vss
     M5[ABC]   nfet     500  1    10 b5   g5  vss vss
+    MDET      nfet     1    1    1  x    b   vss vss
+    MPD       nfet     1    1    1  g5   x   vss vss
+    MPU1      pfet     1    16   1  x    vss pu1 vdd
+    MPU2      pfet     1    16   1  pu1  vss pu2 vdd
+    MPU3      pfet     1    16   1  pu2  vss pu3 vdd
+    MPU4      pfet     1    16   1  pu3  vss vdd vdd
 }
 set devices(core) {
     NC[ABC]   nfet     500  1    10 nc      g5in    s   vss
@@ -134,6 +140,10 @@ island floorin vss {A xin.M6F B xin.M6FF C xin.M7FF D xin.M7F I MRF J MRFF K MDF
         M xin.MKN} ABCD IJKL M
 island floorref vss {E xref.M6F F xref.M6FF G xref.M7FF H xref.M7F N xref.MKN} EFGH N
 
+# the reference stage's start-up detector and its pull-up
+island startref vss {A xref.MDET B xref.MPD} dABd
+island pullref vdd {A xref.MPU1 B xref.MPU2 C xref.MPU3 D xref.MPU4} ABCD
+
 # the reference pair, halves A B B A, each in a well at its source
 island pairA1 xref.a {A xref.M1} AAAAA
 island pairB1 xref.b {B xref.M2} BBBBB
@@ -156,7 +166,7 @@ island caps - {A CR50 B CR5} AB
 # islands left of the m3 spines, bottom to top, then those right of them; the
 # left column reaches the spines on m2, the right one on m4
 set left  {res unit pairA1 pairB1 pairB2 pairA2 feedref}
-set right {shiftin login floorin cascode mirror pinA pinB feedin floorref shiftref logref caps}
+set right {shiftin login floorin cascode mirror pinA pinB feedin floorref startref pullref shiftref logref caps}
 
 # ---- Drawing rules (um) ----
 # transistor types: diffusion, its contact, tap, tap contact, gate, gate contact offset

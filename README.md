@@ -104,7 +104,7 @@ everything that failed is on the pending list.
 
 | folder | holds |
 |---|---|
-| xschem/ | leaf schematics and symbols; xschem/gen types them out |
+| xschem/ | leaf schematics and symbols, drawn in xschem; xschem/gen types out the trim DAC and the bias cell |
 | netlist/ | euplo_core.spice and euplo_afe.spice, the SPICE levels above the leaves |
 | rtl/ | euplo_cal.sv (the SAR) and its d_cosim wrapper |
 | benches/ | ngspice decks and benches/channel.tcl, which writes the decks of the channel benches |

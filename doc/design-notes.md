@@ -25,10 +25,10 @@ of the first cut come first; the redesign of the gain path and the drawn core fo
   100 nA, their middle nodes stopped ngspice on the supply ramp, so each is one unit.
 - The reference stage's level-shift loop had 43 degrees: its input node r50 has no photodiode
   capacitance. Fix: 1 pF (MIM) on r50 in euplo_core (85 degrees).
-- The mos function of xschem/gen/lib.sh labelled the pfet's drain and source pins the other way round (the kit's
-  pfet symbol has its source on top). Harmless in simulation, but the junction areas of even-nf
-  devices were swapped and layout would not match. Fix: lib.sh places pfet labels by the
-  symbol's own pin positions, and every generated schematic was typed out again.
+- The script that then typed out the stages' schematics labelled the pfet's drain and source pins the other way
+  round (the kit's pfet symbol has its source on top). Harmless in simulation, but the junction areas of even-nf
+  devices were swapped and layout would not match. Fix: pfet labels placed by the symbol's own pin positions,
+  and every generated schematic typed out again; the stages are now drawn in xschem with the same pins.
 
 ## Normalizing loop (euplo_norm)
 
@@ -117,6 +117,12 @@ of the first cut come first; the redesign of the gain path and the drawn core fo
 - A deck with d_cosim must run its analysis once. Under ngspice -b, a deck with both .tran and a
   .control block that says run simulates twice; the second d_cosim instance finds no Icarus ports
   ("mismatched XSPICE/co-simulator input counts: 4/0") and its outputs never move.
+- With the clock stopped mid-calibration, lowering en left cal high and the output routed to the
+  comparator until the clock returned: en reached the machine only through its synchronising flop.
+  Fix: en low clears every register at once (clear_n = rst_n & en), and only en's rise goes through
+  the flop. The logic bench (tb/logic.tcl) checks it in scenario clock_stop_en: cal, cmp_en and done
+  low and the code at 32 within 1.5 us of en falling, with no clock edge; the earlier logic failed
+  there and in en_low (cal still high 1.5 us after en fell).
 
 ## Bias mirrors (euplo_bias)
 
@@ -334,3 +340,62 @@ ss_cold. 3. the r5 kick above (working copy): 201 us at ss_cold. On calsim_ramp 
 1. first cut: codes 63 and 48 at tt (DAC reference on 5 nA); 2. follower on the DAC's gate line:
 the DAC line settles by 70 us, but the reference stage (above) leaves code 0 at tt and ss_cold with
 en late; 3. the r5 kick: code 3 at ss_cold.
+
+## Start-up detector of the reference stage
+
+- Built in the reference stage once the rest of the specification stood: MDET (nfet W=1 L=1,
+  gate on B) holds node x low while B sits at its operating level (0.93 V at ff_hot to 1.27 V at
+  ss_cold), and a pull-up of four pfets W=1 L=16 in series, gates at vss, lifts x once B falls
+  under about half a volt. x then drives MPD (nfet W=1 L=1), which pulls g5 down, so the M5 units
+  can no longer hold A and B empty and the feeds lift them. At the operating point x sits under
+  10 mV, MPD leaks under 1 pA into g5, and the pull-up draws its current through MDET (about
+  0.3 uA at tt). The pair-off condition that source stepping once found (design review G9) needs
+  B low with M5 conducting, which the detector rules out.
+- Probed first as netlist edits on a working copy, the channel on the schematic, supply ramp at
+  10 nA (scratch ramp decks, then `signoff sim ... startup` and `calsim` with --schematic):
+  - detector with a pull-up of three units: settled by 140 us at ss_cold and tt; 0.25 to 0.67 uA
+    in the pull-up.
+  - with a kick that also pulls the feed line vpk down while x is high (W=1 L=4): tt and ff_hot
+    settled by 60 to 80 us, but at ss_cold the stage went into a relaxation cycle of about 60 us
+    between the kick and the M5 loop. A wider detector (W=4) and a weaker kick (L=8, L=16) left
+    g5ref near 0 V with A and B equal for over 100 us at tt and ss_cold. Not kept.
+  - a pull-up from the feed line vpk (one pfet W=1 L=16, about 12 nA): start-up 145 to 165 us,
+    too near the limit. Six units in series: 83 to 131 us, but calibration with en late read
+    code 31 where 36 is right at tt (the stage not settled to 1 LSB by the first decision). Four
+    units: 83 to 120 us, and every late-enable calibration within 1 LSB. Kept.
+- With the core drawn and extracted (working copy, `signoff sim signoff/euplo.toml startup` and
+  `calsim` at the three corners): start-up 108 us (tt), 86 us (ss_cold), 99 us (ff_hot); with en
+  100 us after the ramp the codes are 36, 38 and 31 where the settled search gives 36, 38 and 32.
+  With en raised with the supply they are 48, 48 and 19 (search 36, 38, 32): the first decision
+  comes at 70 us, before the reference stage has settled to 1 LSB (about 0.17 mV on g5ref) at
+  any corner. That case stays unmet (fourth attempt on calsim_ramp); en must keep the
+  specification's 60 us after the supply.
+
+## Leaf schematics drawn by topology
+
+The five irregular leaves (euplo_stage, euplo_refstage, euplo_norm, euplo_cmp, euplo_calsw) were
+typed out by scripts as grids of devices joined by labels, and are now drawn in xschem. Each
+slip below was caught by comparing every cell's devices, sorted, against the netlists of the
+scripts' schematics (runs/schematics-netlists.txt, no difference in the end):
+- euplo_norm: the cascode-bias wire ran through MB's bulk pin, and xschem joins every pin that
+  lies on a wire, so vcp became vdd. Fix: vcp leaves MB's diode loop below the device.
+- euplo_calsw: the small pfets were drawn with nf=2 where they have nf=1. Fixed.
+- euplo_stage: the vss rail stopped short of M5C's source (netlisted as net1), and cmp's s1 and
+  s2 came out as net1 and net2. Fix: a longer rail and name labels.
+- The first drawings listed the devices in drawing order. The sorted comparison matched, but the
+  oppoint figures moved in the tenth digit and two equal values split. Fix: the devices are kept
+  in the scripts' order, and the oppoint bench's values.csv is byte-identical before and after.
+
+## Calibration logic through the stock flow
+
+- With rst_n and en timed from the clock edge, 16 removal checks of the asynchronous clear missed
+  at the fast corner: the clear's path (input buffer and AND) is shorter than the clock tree plus
+  the removal time. The flow's hold repair added a delay cell on rst_n and one on clear_n, and
+  the removal slack is 0.28 ns at the fast corner.
+- The flow bench first printed its figures with the bench's name in front (flow.violations), and
+  sign-off, which adds the name itself, found none. Fix: bare names (violations = 0).
+- The check that every connected net has parasitics flagged the two unconnected outputs (the
+  clock tree's dummy load and the tie cell's LO): OpenSTA gives the string NULL for a pin without a
+  net. The check skips those pins.
+- The reset testbench drives rst_n and en from X to 0 at 100 ns, because a 0 at time zero can hide
+  the clear from the negedge clear_n process.
