@@ -12,7 +12,7 @@ SIGNOFF    ?= signoff
 
 LEAF_NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim typ corners crossings cal-sim test tcltest clean plots schematics model sweep osdi
+.PHONY: all netlists cosim typ corners crossings cal-sim test tcltest clean plots schematics model sweep osdi yield
 
 all: netlists cosim
 
@@ -119,6 +119,24 @@ sweep: netlists core-layout
 	done; \
 	echo "# done $$(date -u '+%H:%M:%S') UTC" >> $$log; echo "recorded in $$log"; exit $$failed
 
+# calibration yield over 500 draws of the model a corner, each parameter's spread taken from the
+# model bench over 30 transistor draws at that corner; recorded, failures too
+yield: netlists core-layout
+	@mkdir -p runs; log=runs/yield.txt; failed=0; \
+	echo "# make yield, $$(date -u '+%Y-%m-%d %H:%M') UTC, on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')" > $$log; \
+	echo "# core: build/layout/euplo_core.reduced.spice (extracted); other cells from their schematics; the draws run the model with euplo_cal in d_cosim" >> $$log; \
+	for corner in $(MODEL_CORNERS); do \
+	  rm -rf $(BUILD)/yield/$$corner; \
+	  command="$(SIGNOFF) sim signoff/euplo.toml model --corner $$corner --samples 30 -j 3 --out $(BUILD)/yield/$$corner"; \
+	  echo "== $$command   ($$(date -u '+%H:%M:%S') UTC)" | tee -a $$log; \
+	  $$command 2>&1 | tee -a $$log; \
+	  if [ $${PIPESTATUS[0]} -ne 0 ]; then echo "FAILED: the model bench exited non-zero at $$corner" | tee -a $$log; failed=1; fi; \
+	done; \
+	echo "== tclsh model/yield.tcl 500   ($$(date -u '+%H:%M:%S') UTC)" | tee -a $$log; \
+	tclsh model/yield.tcl 500 2>&1 | grep -v '^yield: .* draws, ' | tee -a $$log; \
+	if [ $${PIPESTATUS[0]} -ne 0 ]; then echo "FAILED: the yield run exited non-zero" | tee -a $$log; failed=1; fi; \
+	echo "# done $$(date -u '+%H:%M:%S') UTC" >> $$log; echo "recorded in $$log"; exit $$failed
+
 # the logic's own check, the measurement tests, then sign-off on every configuration
 tcltest:
 	tclsh tests/all.tcl
@@ -142,9 +160,11 @@ flow:
 reset:
 	bash tb/run_reset.sh
 
-# datasheet plots from the last sign-off run (needs matplotlib)
+# datasheet plots from the last sign-off run (needs matplotlib); DRAWS=build/draws/spec adds the
+# conformity draws of signoff sim ... conformity --samples 30 --out build/draws
+DRAWS ?=
 plots:
-	python3 doc/plots/plots.py build/signoff/euplo/spec
+	python3 doc/plots/plots.py build/signoff/euplo/spec $(DRAWS)
 
 # type out the DAC and bias arrays again from xschem/gen (the other leaves are drawn in xschem)
 schematics:

@@ -29,7 +29,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Each log device's gate driven from its drain through a level-shift follower.
      - Bench ``oppoint``, row ``log_vds`` (Vds - 4 UT of every log device at 10 nA, codes 0 and
        32), every corner; ``slope_tc`` at ff_hot.
-     - Met at every corner (S): least margin 0.115 V (ff_hot), 57 values.
+     - Met at every corner (S): least margin 0.115 V (ff_hot), 55 values.
    * - DR2
      - Moderate-inversion bend at 10 uA under-budgeted (about +1.3 dB).
      - High
@@ -56,7 +56,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Half-LSB offset while cal = 1; cascoded copies; budget against the bench's currents.
      - ``intercept`` prints ``residual_lsb``, ``cal_ratio_pct``, ``copy_ratio_pct``; bench
        ``bias``.
-     - Met (S): intercept_err within -0.34 to +0.13 dB over 90 draws; cal source sigma 0.79 to 0.89 %, copy 0.31 to 0.39 % over the draws.
+     - Met (S): intercept_err within -0.35 to +0.13 dB over 90 draws; cal source sigma 0.79 to 0.89 %, copy 0.32 to 0.40 % over the draws.
    * - DR6
      - The Ib2 node's settling and the matching spend each other.
      - High
@@ -70,20 +70,20 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - The photocurrent feeds a replica log device during calibration; dump nodes held at their
        destination's voltage.
      - ``transfer`` prints ``recover_us``; ``calsim`` prints V(iin) before en and after done.
-     - Met (S): recover_us 13.7 to 15.7 us; V(iin) moves by under 0.1 mV across calibration (calsim, tt, ss_cold, ff_hot).
+     - Met (S): recover_us 13.4 to 15.6 us; V(iin) moves by under 0.1 mV across calibration (calsim, tt, ss_cold, ff_hot).
    * - DR8
      - Enable at power-up: bias mirrors still charging when the MSB is decided.
      - High
      - en rises at least 60 us after vdd (a port requirement); the bias lines and the DAC
        reference start within that time.
      - ``calsim``: en with the supply and 100 us later; row ``calsim_ramp`` at every corner.
-     - Missed, pending (S): codes 0 against 36 and 38 with en late at tt and ss_cold, 9 against 32 at ff_hot with en raised with the supply; the reference stage recovers from its start-up too late (doc/design-notes.md, Power-up of the reference stage).
+     - Met with en 100 us late, missed with en raised with the supply (S): codes 36, 38 and 31 against the settled search's 36, 38 and 32 with en late; 48, 48 and 19 with en raised with the supply, whose first decision comes before the reference stage has settled. Out of reach after four attempts, on signoff/pending (doc/design-notes.md, Start-up detector of the reference stage).
    * - DR9
      - Start-up from 10 nA on 2 pF.
      - High
      - Start-up row with en low, Iin = 10 nA, 200 us.
      - Row ``startup`` at every corner.
-     - Missed, pending (S): 235 us at tt, 143 us at ff_hot, not within 1 dB by 300 us at ss_cold; cause as for DR8.
+     - Met (S): 107.6 us at tt, 86.0 us at ss_cold, 98.9 us at ff_hot, with the reference stage's start-up detector (235 us at tt and over 300 us at ss_cold before it).
    * - Second reading, case 1
      - No row checked the trim code that the logic really reaches: a slow Ib2 node leaves the
        logic at 15 where the DC search finds 18.
@@ -100,33 +100,33 @@ alone); a scratch or ``signoff sim`` run is named where used.
        the comparator's copy NE sits in the core, feeds and pairs enlarged, the output mirror
        2 x (16 x 16 um); budget table in doc/design-notes.md.
      - Row ``intercept_err`` over 30 draws at every corner, extracted core; ``intercept_code``.
-     - Met (S): -0.34 to +0.13 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.35 to +0.13 dB over 30 draws at each corner, core extracted.
    * - R2
      - The DAC's reference takes about 1.3 ms to start: codes 63 and 48 where 32 is right.
      - High
      - A follower (MN, low-Vt) drives the DAC's gate line, with a start-up device.
      - Row ``calsim_ramp`` at every corner; DAC bench rows ``dac_ramp_settle``,
        ``dac_loop_pm``.
-     - DAC part met (S): dac_ramp_settle 49.3 us at ss_cold (limit 60), dac_loop_pm 62.8 deg; the calibration from the ramp still misses (DR8).
+     - DAC part met (S): dac_ramp_settle 49.3 us at ss_cold (limit 60), dac_loop_pm 62.8 deg; the calibration from the ramp meets its row with en late and misses it with en raised with the supply (DR8).
    * - R3
      - Start-up from 10 nA cannot finish in 200 us (216 us at ss_cold).
      - High
      - The photodiode node's operating voltage lowered.
      - Row ``startup`` at every corner.
-     - Missed, pending (S): 235 us at tt, 143 us at ff_hot, not within 1 dB by 300 us at ss_cold; cause as for DR8.
+     - Met (S): 107.6 us worst (tt), with the reference stage's start-up detector (DR9).
    * - R4
      - M1 of the input stage at 13 mV of Vds at 10 uA, ss_cold.
      - High
      - Floating pair as low-Vt pfets with their wells at their own sources; M3/M4 mirror on
        one nfet unit.
      - Row ``log_vds`` extended to M1 and M2 of both stages at 10 uA, every corner.
-     - Met at every corner (S): least margin 0.115 V (ff_hot), 57 values.
+     - Met at every corner (S): least margin 0.115 V (ff_hot), 55 values.
    * - R5
      - The trim range sits off-centre in dB: the worst draw needs code 59.
      - Medium
      - The input stage's offset shrunk (feeds 4 x W=16 L=8, low-Vt pair W=16 L=8).
      - Row ``intercept_code`` (1 to 62) over 30 draws at every corner.
-     - Met (S): codes 27 to 51 (tt), 28 to 56 (ss_cold), 25 to 43 (ff_hot), after the slope was centred (DR3); the codes centre at 36, 38 and 32, the rest of the offset being the input stage's (doc/design-notes.md).
+     - Met (S): codes 27 to 45 (tt), 27 to 49 (ss_cold), 25 to 39 (ff_hot), after the slope was centred (DR3); the codes centre at 36, 38 and 32, the rest of the offset being the input stage's (doc/design-notes.md).
    * - B1
      - Conformity had no line for random gain.
      - Medium
@@ -134,7 +134,9 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - ``make corners`` records conformity over 30 draws.
      - Met: conformity over 30 fixed-seed draws at each corner -0.25 to +0.71 dB (tt), -0.36 to
        +0.59 (ss_cold), -0.19 to +0.74 (ff_hot) (``signoff sim`` of conformity with 30 samples,
-       core extracted, runs/conformity-draws.txt); at the corners without mismatch 0.48 dB worst (S).
+       core extracted, runs/conformity-draws.txt), before the start-up detector was drawn; after
+       it, -0.26 to +0.85 dB over 30 draws at tt (the draws' deviates then fall on other devices,
+       same record); at the corners without mismatch 0.48 dB worst (S).
    * - B2
      - The moderate-inversion bend tilts the fitted line.
      - Medium
@@ -153,7 +155,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - A line for R1 against R2 (both resistors interleaved in one array), kit terms by bin,
        sizes at 0 C.
      - Row ``intercept_err`` over 30 draws; the intercept bench prints each group's ratio.
-     - Met (S): -0.34 to +0.13 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.35 to +0.13 dB over 30 draws at each corner, core extracted.
    * - B5
      - A start-up current cannot settle the DAC reference; small units give 0.75 LSB of DNL
        sigma.
@@ -174,19 +176,19 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Ib4 copies removed (Ib4 straight into ND, the comparator's copy NE in the core); output
        mirror 2 x (16 x 16 um) with cascodes.
      - Row ``intercept_err``, 30 draws, every corner; ``out_ratio_pct`` printed.
-     - Met (S): -0.34 to +0.13 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.35 to +0.13 dB over 30 draws at each corner, core extracted.
    * - G3
      - ss_cold sensitivities of the reference stage (M4r 4.45 %/mV).
      - High
      - Reference pair W=200 L=10, mirror and loop units 1500 um2 a group.
      - Row ``intercept_err`` at ss_cold.
-     - Met (S): -0.34 to +0.13 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.35 to +0.13 dB over 30 draws at each corner, core extracted.
    * - G4
      - ff_hot: the common source S at 19.4 mV moves the loop ratio.
      - Medium
      - NC/ND/NE three units each at the M5 units' density; NF triode sink holds S near 10 mV.
      - ``intercept`` prints ``core_gain_pct``.
-     - Printed (S): core_gain_pct mean +2.1 to +3.0 % over the corners, sigma 0.59 to 0.82 %.
+     - Printed (S): core_gain_pct mean +0.6 to +1.4 % over the corners, sigma 0.67 to 0.99 %.
    * - G5
      - M3 and M4 at different Vds: e(10 nA) +0.34 dB.
      - Medium
@@ -207,7 +209,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Low
      - Compensation at g5 through the M5 units' gate capacitance.
      - Row ``stability`` on the extracted core.
-     - Met (S): least 49.8 deg (ff_hot), 58 values, the DAC follower included; at 1.3 V, ss_cold, core extracted, every margin positive, least 44.5 deg at the
+     - Met (S): least 50.5 deg (ff_hot), 57 values, the DAC follower included; at 1.3 V, ss_cold, core extracted, every margin positive, least 44.5 deg at the
        reference stage's M5 loop (runs/stability-1v3.txt): no low-supply oscillation, though that
        loop sits under 45 deg at a supply outside the specification's 1.62 to 1.98 V.
    * - G8
@@ -226,7 +228,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
        and MPD then pulls g5 down, so M5 cannot hold A and B empty.
      - Row ``pair_off_recovery`` (bench ``dcstate``: default and source-stepping operating points,
        and a 400 us transient started from the pair-off state); row ``startup``.
-     - Fixed (working copy, core extracted): started from the pair-off state the channel was
+     - Fixed (S, and a working copy without the detector, core extracted): started from the pair-off state the channel was
        still at 8.5 nA (tt), 11.9 nA (ss_cold) and 40.9 nA (ff_hot) 400 us later without the
        detector, where 71.2, 73.4 and 69.0 nA are right; with it, at its DC value to the printed digits
        at the three corners. Source stepping finds the intended state with and without it.

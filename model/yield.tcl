@@ -15,6 +15,7 @@ if {[llength $argv] >= 1} {
     set draws [lindex $argv 0]
 }
 set work [file join $root build yield]
+set left_out {}
 file mkdir $work
 
 # Read each sample's model card, as the model bench wrote it: a list of dicts
@@ -28,7 +29,11 @@ proc samples_of {corner} {
     foreach folder $found {
         set file [file join $folder card.spice]
         if {[catch {open $file} in]} {
-            cosim::die "[file tail $folder]: no card.spice"
+            # a draw whose model bench failed has no card: say so, and leave it out of the spread
+            global left_out
+            lappend left_out "[file tail $folder] (no card.spice: its model bench failed, see its command.log)"
+            puts stderr "yield: leaving out [file tail $folder]: no card.spice"
+            continue
         }
         set text [read $in]
         close $in
@@ -45,6 +50,9 @@ proc samples_of {corner} {
             }
         }
         lappend samples $card
+    }
+    if {[llength $samples] < 20} {
+        cosim::die "only [llength $samples] usable model bench samples at $corner"
     }
     return $samples
 }
@@ -192,4 +200,7 @@ foreach corner $corners {
     lappend report $line
 }
 
+foreach item $left_out {
+    lappend report "left out of the spread: $item"
+}
 puts [join $report \n]

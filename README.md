@@ -44,57 +44,62 @@ through a 6-bit current DAC.
 ## Results
 
 The table is the sign-off run recorded in runs/signoff-euplo.txt (`signoff run signoff/euplo.toml`,
-as `make test` runs it). The core (both log stages, their resistors and the normalizing loop's
-devices) is drawn (layout/euplo_core.tcl) and simulated from its extraction, with parallel fingers
-merged (layout/reduce.py); the bias cell, DAC, switches, comparator and output mirror are simulated
-from their schematics, so the sign-off command labels these rows "on the schematic". Worst over the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C); the intercept
-rows add 30 fixed-seed mismatch draws at each corner.
+as `make test` runs it). The core (both log stages, their resistors, the normalizing loop's devices
+and the reference stage's start-up detector) is drawn (layout/euplo_core.tcl) and simulated from its
+extraction, with parallel fingers merged (layout/reduce.py); the bias cell, DAC, switches,
+comparator and output mirror are simulated from their schematics, so the sign-off command labels
+these rows "on the schematic". Worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C)
+and ff_hot (ff, 1.98 V, 70 C); the intercept rows add 30 fixed-seed mismatch draws at each corner.
+doc/datasheet.md has every row with its corner and source.
 
-| row | limit | worst (core extracted) | where | status |
-|---|---|---|---|---|
-| intercept error after calibration, 30 draws | +/-0.5 dB | -0.34 dB | ss_cold, draw 18 | met |
-| intercept error before calibration, 30 draws | printed | -1.20 to +0.32 dB | | stretch |
-| log conformity, 10 nA to 10 uA | +/-1 dB | 0.48 dB | ff_hot | met |
-| slope change 0 to 70 C | +/-4 % | -0.43 % | ff_hot | met |
-| calibration done after enable | 200 us | 170 us | every corner | met |
-| settling, 10 nA to 100 nA | 50 us | 11.9 us | ff_hot | met |
-| supply current at 10 nA | 12 uA | 8.0 uA | tt | met |
-| whole channel with its logic, tt (function_typ) | +/-1 dB | 0.38 dB | tt | met |
-| whole channel with its logic, every corner | +/-1 dB | 0.48 dB | ff_hot | met |
-| phase margin of every loop | 45 deg | 49.8 deg | ff_hot | met |
-| start-up from a supply ramp at 10 nA | 200 us | 235 us (tt), over 300 us (ss_cold) | tt, ss_cold | missed, pending |
-| model against transistors | +/-0.3 dB | | | not built, pending |
-| logic bench, reset test, flow | | | | not built, pending |
+| row | limit | worst | where | from | status |
+|---|---|---|---|---|---|
+| intercept error after calibration, 30 draws | +/-0.5 dB | -0.348 dB | ss_cold, draw 20 | core | met |
+| log conformity, 10 nA to 10 uA | +/-1 dB | 0.482 dB | ff_hot | core | met |
+| slope change 0 to 70 C | +/-4 % | -0.433 % | ff_hot | core | met |
+| calibration done after enable | 200 us | 170 us | every corner | core | met |
+| settling, 10 nA to 100 nA | 50 us | 11.9 us | ff_hot | core | met |
+| supply current at 10 nA | 12 uA | 8.36 uA | tt | core | met |
+| model against transistors at 1 uA | +/-0.3 dB | 0.009 dB | ss_cold | model | met |
+| whole channel with its logic, tt and every corner | +/-1 dB | 0.381 dB, 0.482 dB | tt, ff_hot | core | met |
+| phase margin of every loop | 45 deg | 50.5 deg | ff_hot | core | met |
+| start-up from a supply ramp at 10 nA | 200 us | 107.6 us | tt | core | met |
+| logic bench, reset test | 0 | 0, 0 | | RTL, gates, model | met |
+| flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 7.64 ns, 0.144 ns | slow, fast | routed logic | met |
+| calibration from a supply ramp (own row) | 1 LSB | -13 LSB with en raised with the supply | ff_hot | core | missed, out of reach |
 
-The project's own rows: the logic's code against the DC search (within 1 LSB, every corner and skew), every
-log device's and floating pair's headroom (0.115 V least, ff_hot), the reference ratio N (10.000),
-the DAC's DNL over 30 draws (0.35 LSB), the final code of each draw (25 to 56 over the 90 draws) and
-the DAC's start-up, loop, load, step, current and leakage rows are met; the calibration from a
-supply ramp (-38 LSB, ss_cold) is missed and pending. The fitted slope reads 199.07 to 200.95
-nA/decade over the corners (within +/-0.5 % of 200), and conformity over 30 mismatch draws at each
-corner -0.36 to +0.74 dB (runs/conformity-draws.txt). Outside CI, `make crossings` (runs/crossings-20261225T0037Z.txt, core
-extracted) meets every binding row it judges at slow and cold, fast and hot at 1.62 V, and both with
-the resistors and capacitors at the other extreme: conformity 0.57 dB worst (ff, high R and C; the
-0.5 dB stretch row is missed there), least
-phase margin 48.4 deg (ss, low R and C), log devices' headroom 0.115 V, N 10.000. The core alone (signoff/euplo_core.toml,
-runs/signoff-euplo_core.txt) passes DRC, LVS and its law row, and its planted layout slip is caught.
-doc/design_review.rst lists each design-review finding with its run, and doc/design-notes.md each
-design failure met on the way. signoff/pending holds every row and part not met or not built.
+Every other row of the project's own is met, among them the recovery from the reference stage's
+pair-off state, the log devices' headroom (0.115 V) and the trim DAC's rows. With the model,
+`make yield` finds 500 of 500 draws within +/-0.5 dB after calibration at each corner
+(runs/yield.txt) and `make sweep` records the full conformity sweep (runs/conformity-sweep.txt).
+Outside CI, `make crossings` (runs/crossings-20261225T0037Z.txt, core extracted, run before the
+start-up detector was drawn) met every binding row it judges at the corners beyond sign-off's. The
+core alone (signoff/euplo_core.toml, runs/signoff-euplo_core.txt) passes DRC, LVS and its law row,
+and its planted layout slip is caught. doc/design_review.rst lists each design-review finding with
+its run, and doc/design-notes.md each design failure met on the way. signoff/pending holds every row
+and part not met.
 
 ## Use
 
-On a fresh machine with the tools of the project (ngspice with d_cosim, xschem, Icarus, Tcl with
-tcllib, the SKY130 kit under $PDK_ROOT, and the sign-off command):
+On a fresh machine with the tools of the project (ngspice with d_cosim, xschem, Icarus, OpenVAF,
+Yosys, OpenROAD and its flow scripts, Magic, Netgen, KLayout, Tcl with tcllib, the SKY130 kit
+under $PDK_ROOT, and the sign-off command):
 
     make typ     # the whole channel at 27 C, typical: calibration, transfer and main figures
     make test    # what CI runs: build, the measurement tests, sign-off on every configuration
 
-`make core-layout` draws the core and runs DRC (Magic and KLayout), LVS (Netgen) and the
-extraction. `make crossings` runs the blocks' shortest benches at the corners beyond sign-off's
-(benches/crossings.toml) and records them in runs/. `make corners` runs every bench at the three corners and conformity and transfer over 30 draws,
-and records the output in runs/. `make cal-sim CORNER=ss T=70` runs the power-up sequence with the
-logic in d_cosim and prints the final trim code and the residual intercept error.
+| target | what it does |
+|---|---|
+| make core-layout | draws the core (Magic Tcl), runs DRC in Magic and KLayout, LVS in Netgen and the extraction that the benches simulate |
+| make corners | every channel bench at the three corners, then conformity and transfer over 30 fixed-seed draws, recorded in runs/ |
+| make cal-sim CORNER=ss T=70 | the power-up sequence with the logic in d_cosim: final trim code and residual intercept error |
+| make model | fits the Verilog-A model at tt, ss_cold and ff_hot and prints its parameters by corner |
+| make sweep | the full conformity sweep on the model, 1 nA to 30 uA, recorded in runs/conformity-sweep.txt |
+| make yield | calibration yield over 500 model draws a corner, recorded in runs/yield.txt |
+| make flow | the calibration logic through the stock OpenROAD flow, timed at slow and fast |
+| make reset | the logic's reset test in Icarus, RTL and gates |
+| make crossings | the blocks' shortest benches at corners beyond sign-off's (benches/crossings.toml), recorded in runs/ |
+| make plots | the datasheet's curves from the last sign-off run |
 
 The sign-off command, `signoff`, is a tool the project needs; it is not part of the project.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -107,6 +112,9 @@ everything that failed is on the pending list.
 | xschem/ | leaf schematics and symbols, drawn in xschem; xschem/gen types out the trim DAC and the bias cell |
 | netlist/ | euplo_core.spice and euplo_afe.spice, the SPICE levels above the leaves |
 | rtl/ | euplo_cal.sv (the SAR) and its d_cosim wrapper |
+| tb/ | the logic's bench around the model (d_cosim), its Icarus reset test |
+| model/ | the Verilog-A model, its fit and model bench, the sweep and the yield |
+| flow/ | the stock OpenROAD flow script of the logic, its constraints and timing |
 | benches/ | ngspice decks and benches/channel.tcl, which writes the decks of the channel benches |
 | measure/ | Tcl measurements: law fit, conformity, intercept, settling, start-up, transfer |
 | tests/ | tcltest suites, their inputs (cases/) and the deliberate test bugs (faults/) |

@@ -176,7 +176,7 @@ Gain-path budget. Sizes as drawn; sigma of each group's ratio at 0 C (n*UT = 31 
 hand from the kit's documented weak-inversion terms (nfet 7.8, pfet 6.5 mV*um/sqrt(WL),
 res_high_po 3.55 %*um/sqrt(WL)) and from the terms that the simulated models apply (nfet 3.36, pfet
 5.86 mV*um, res_high_po 2.06 %*um); the last column is the standard deviation of the ratio that the
-intercept bench prints for each group over its 30 draws (sign-off run of 2026-12-24 22:34 UTC, runs/signoff-euplo.txt, core extracted).
+intercept bench prints for each group over its 30 draws (sign-off run of 2026-12-24 22:34 UTC, runs/signoff-euplo-20261224T2234Z.txt, core extracted).
 
 | group | sizes | sigma, kit terms | sigma, model terms | sigma seen over 30 draws (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|
@@ -199,10 +199,10 @@ Recorded attempts on the intercept rows (intercept bench, 30 draws):
 1. Gain path redesigned, feeds 4 x 200 nA of W=4 L=8, pair pfet W=4 L=8 (schematic, tt): intercept
    -0.25 to +0.14 dB (met), pre-calibration sigma 0.55 dB, codes 13 to 63: one draw on the rail.
 2. Feeds W=16 L=8 and a low-Vt pair W=16 L=8 against the pair's offset (schematic, tt): intercept
-   -0.14 to +0.25 dB, codes 25 to 51. Extracted core, every corner (sign-off run of 2026-12-24, runs/signoff-euplo.txt, core extracted): intercept -0.03 to +0.30 dB at tt, -0.15 to +0.26 dB at ss_cold, 0.00 to +0.33 dB at ff_hot (met);
+   -0.14 to +0.25 dB, codes 25 to 51. Extracted core, every corner (sign-off run of 2026-12-24, runs/signoff-euplo-20261224T2234Z.txt, core extracted): intercept -0.03 to +0.30 dB at tt, -0.15 to +0.26 dB at ss_cold, 0.00 to +0.33 dB at ff_hot (met);
    codes 30 to 60, 31 to 63 and 28 to 51: one draw (ss_cold sample 1, precalibration -1.50 dB) on the rail, so row intercept_code is missed.
 3. Slope centred, reference segments 107.02 um (below), extracted core, every corner (sign-off run
-   of 2026-12-24 22:34 UTC, runs/signoff-euplo.txt): intercept -0.28 to +0.11 dB at tt, -0.34 to
+   of 2026-12-24 22:34 UTC, runs/signoff-euplo-20261224T2234Z.txt): intercept -0.28 to +0.11 dB at tt, -0.34 to
    +0.08 dB at ss_cold, -0.21 to +0.13 dB at ff_hot (met); codes 27 to 51, 28 to 56 and 25 to 43,
    so row intercept_code is met, with ss_cold sample 1 at 56 where it read 63.
 
@@ -241,7 +241,7 @@ runs/conformity-draws.txt): the
 spread between the corners (0.95 %) is the stage's, not the resistor's, and the resistor only
 centres it. Conformity's e(10 uA) fell with it to 0.38, 0.20 and 0.48 dB (from 0.78, 0.60 and
 0.88), and the codes at the corners without mismatch moved down by about four LSB, which is the
-third recorded attempt on intercept_code (see the sign-off run in runs/signoff-euplo.txt).
+third recorded attempt on intercept_code (see the sign-off run in runs/signoff-euplo-20261224T2234Z.txt).
 
 ## Settling print of the cal bench
 
@@ -293,7 +293,7 @@ third recorded attempt on intercept_code (see the sign-off run in runs/signoff-e
 
 - Start-up reads 235 us at tt against 200 us (230 us before the slope was centred), 143 us at
   ff_hot, and at ss_cold the output is not within 1 dB by
-  300 us (startup bench, extracted core, runs/signoff-euplo.txt; 242 us at tt on the schematic,
+  300 us (startup bench, extracted core, runs/signoff-euplo-20261224T2234Z.txt; 242 us at tt on the schematic,
   from `signoff sim signoff/euplo.toml startup --corner tt --schematic`, so the drawn wiring is
   not the cause). Calibration from a supply ramp ends at code 0 with en 100 us late at tt and ss_cold
   (settled search 36 and 38), and at 9 at ff_hot with en raised with the supply (search 32). Cause, from probes of the ramp at tt and ss_cold: the reference
@@ -339,7 +339,8 @@ cut, redesigned gain path (extracted core): 230 us at tt, 139 us at ff_hot, not 
 ss_cold. 3. the r5 kick above (working copy): 201 us at ss_cold. On calsim_ramp (within 1 LSB):
 1. first cut: codes 63 and 48 at tt (DAC reference on 5 nA); 2. follower on the DAC's gate line:
 the DAC line settles by 70 us, but the reference stage (above) leaves code 0 at tt and ss_cold with
-en late; 3. the r5 kick: code 3 at ss_cold.
+en late; 3. the r5 kick: code 3 at ss_cold. A fourth on both, the start-up detector below, meets
+startup and the late-enable half of calsim_ramp.
 
 ## Start-up detector of the reference stage
 
@@ -364,7 +365,8 @@ en late; 3. the r5 kick: code 3 at ss_cold.
     code 31 where 36 is right at tt (the stage not settled to 1 LSB by the first decision). Four
     units: 83 to 120 us, and every late-enable calibration within 1 LSB. Kept.
 - With the core drawn and extracted (working copy, `signoff sim signoff/euplo.toml startup` and
-  `calsim` at the three corners): start-up 108 us (tt), 86 us (ss_cold), 99 us (ff_hot); with en
+  `calsim` at the three corners, and the same figures in the sign-off run, runs/signoff-euplo.txt):
+  start-up 108 us (tt), 86 us (ss_cold), 99 us (ff_hot); with en
   100 us after the ramp the codes are 36, 38 and 31 where the settled search gives 36, 38 and 32.
   With en raised with the supply they are 48, 48 and 19 (search 36, 38, 32): the first decision
   comes at 70 us, before the reference stage has settled to 1 LSB (about 0.17 mV on g5ref) at
@@ -399,3 +401,27 @@ scripts' schematics (runs/schematics-netlists.txt, no difference in the end):
   net. The check skips those pins.
 - The reset testbench drives rst_n and en from X to 0 at 100 ns, because a 0 at time zero can hide
   the clear from the negedge clear_n process.
+
+## Verilog-A model and its fit
+
+- The model bench first took 5.5 minutes a corner. The sign-off command's own ngspice init sets
+  ngbehavior=hsa, in which every DC sweep point and every operating point starts afresh with gmin
+  stepping: a 46-point sweep took 101 s against 10 s without it. Dropping the mode is no fix,
+  because mismatch draws then read differently (59.2 nA against 83.9 nA at 10 nA in one draw).
+  Fix: the law at 5 points a decade (fitted through the model's own shapes on the 10-a-decade
+  grid, 0.002 dB from the full grid) and the comparator's threshold by a 7-step bisection instead
+  of a 300-point sweep: 1.5 minutes at tt.
+- The first trim search of the fit lost its state after its first op ("&trial: no such variable"):
+  ngspice's control vectors live in the plot of the last analysis. Fix: the search keeps its state
+  in set variables, as benches/channel.tcl does.
+- The fit's elimination and its crossing interpolation divided integers as integers: a singular
+  system read as a division by zero and a crossing at 1.5 read 1. The tcltest cases caught both.
+  Fix: double().
+- A single loop pole fitted at the 63 % point (7.8 us at tt) left a 16-LSB step 1.2 LSB off at the
+  20 us decision, so the model's search would have parted from the logic's. Fix: tau_loop from the
+  transistors' 1/64 settling of a small Ib2 step, divided by ln 64 (about 4 us).
+- The comparator's transition is too sharp to fit: a sweep in 1 pA steps found no point between
+  the rails, so its width is fixed at 1 pA.
+- A free fit of the law with its shapes read 195.5 nA/decade where the transistors' line is 200.6.
+  Fix: the shape near the intercept (lift) and the bend at the top each have their own
+  least-squares line over the grid subtracted, so slope and i0 stay the fitted line's.
