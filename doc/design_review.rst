@@ -209,7 +209,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Low
      - Compensation at g5 through the M5 units' gate capacitance.
      - Row ``stability`` on the extracted core.
-     - Met (S): least 50.5 deg (ff_hot), 57 values, the DAC follower included; at 1.3 V, ss_cold, core extracted, every margin positive, least 44.5 deg at the
+     - Met (S): least 50.5 deg (ff_hot), 57 values, the DAC follower included; at 1.3 V, ss_cold, core extracted (run before the start-up detector was drawn), every margin positive, least 44.5 deg at the
        reference stage's M5 loop (runs/stability-1v3.txt): no low-supply oscillation, though that
        loop sits under 45 deg at a supply outside the specification's 1.62 to 1.98 V.
    * - G8

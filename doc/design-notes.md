@@ -123,6 +123,8 @@ of the first cut come first; the redesign of the gain path and the drawn core fo
   the flop. The logic bench (tb/logic.tcl) checks it in scenario clock_stop_en: cal, cmp_en and done
   low and the code at 32 within 1.5 us of en falling, with no clock edge; the earlier logic failed
   there and in en_low (cal still high 1.5 us after en fell).
+- The logic bench first printed logic.failures, and sign-off, which adds the bench's name itself,
+  read no figure. Fix: it prints failures = N.
 
 ## Bias mirrors (euplo_bias)
 
@@ -425,3 +427,15 @@ scripts' schematics (runs/schematics-netlists.txt, no difference in the end):
 - A free fit of the law with its shapes read 195.5 nA/decade where the transistors' line is 200.6.
   Fix: the shape near the intercept (lift) and the bend at the top each have their own
   least-squares line over the grid subtracted, so slope and i0 stay the fitted line's.
+- In the yield run the model bench failed on 1 of 90 mismatch draws (ss_cold, draw 30): its
+  comparator deck's operating point fell back to a transient op, which the bench refuses rather
+  than read. Not fixed: the yield leaves that draw out of the parameters' spread and says so
+  (runs/yield.txt), and the deck needs an operating point that converges on every draw
+  (signoff/pending, model_draw_convergence).
+
+## Sign-off configuration
+
+- The calsim_ramp row's out_of_reach first listed its attempts as sentences, and sign-off, which
+  wants the files that record them, reported an error on that item (CI on 9aec9bb, where the item
+  was pending, so CI stayed green). Fix: the key names doc/design-notes.md and the second's and
+  fourth's sign-off records.
