@@ -12,7 +12,7 @@ SIGNOFF    ?= signoff
 
 LEAF_NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim typ corners crossings cal-sim test tcltest clean plots schematics model sweep osdi yield
+.PHONY: all netlists cosim typ corners crossings points cal-sim test tcltest clean plots schematics model sweep osdi yield
 
 all: netlists cosim
 
@@ -72,6 +72,23 @@ crossings: netlists cosim core-layout
 	    --out $(BUILD)/crossings/$$bench 2>&1 | tee -a $$log; \
 	done; \
 	echo "recorded in $$log"
+
+# the intercept bench with its sweeps at every 1 dB over the 30 draws at each corner, against the
+# same draws read every 5 dB and filled by the spline as the bench reads them; recorded
+POINTS_JOBS ?= 5
+points: netlists cosim core-layout
+	@mkdir -p $(BUILD)/points runs
+	sed -e 's/^set step = 5$$/set step = 1/' -e 's#^\.include \.\./#.include ../../#' \
+	  -e 's#^\.include \([a-z_]*\.inc\)$$#.include ../../benches/\1#' benches/intercept.sp > $(BUILD)/points/intercept_1db.sp
+	@grep -q '^set step = 1$$' $(BUILD)/points/intercept_1db.sp || { echo "benches/intercept.sp has no 'set step = 5'"; exit 1; }
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim benches/points.toml intercept_1db --corner $$corner --samples 30 -j $(POINTS_JOBS) \
+	    --out $(BUILD)/points/$$corner || exit 1; \
+	done
+	@{ echo "# make points, $$(date -u '+%Y-%m-%d %H:%M') UTC, on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')"; \
+	  echo "# intercept error in dB from the 1 dB sweeps and from their every 5th point filled by the spline (measure/points.tcl)"; \
+	  tclsh measure/points.tcl 5 1 2 $(BUILD)/points/*/spec/intercept_1db/*_sample_* 2>&1; } | tee runs/intercept-points.txt; \
+	  test $${PIPESTATUS[0]} -eq 0
 
 # power-up sequence with the logic in d_cosim: make cal-sim CORNER=ss T=70
 cal-sim: netlists cosim core-layout

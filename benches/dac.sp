@@ -1,4 +1,4 @@
-euplo_dac: transfer, DNL, half-LSB step, compliance, leakage, output capacitance, settling, supply ramp and loop gain
+euplo_dac: transfer, DNL, supply current, half-LSB step, output capacitance, compliance and leakage
 * Bench sources: 5 nA reference sink through 1 T (a cascoded copy), logic levels through 1 k with 2 ns edges,
 * vn4 from a W=1 L=16 nfet diode on 200 nA as the bias cell makes it. The DAC under test has its own supply
 * vdda, so that -i(vdda) is the cell's own current (follower included).
@@ -6,17 +6,15 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 iref iref 0 5n
 rref iref 0 1t
-* Loop-gain injection into X (the iref pin); the voltage injection is the cell's reference probe Vref
-iinj 0 iref dc 0 ac 0
 ib4 0 vn4 200n
 xbn vn4 vn4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac vdda 0 iref d0 d1 d2 d3 d4 d5 cal out dump vn4 euplo_dac
-* Logic: code 32, cal 0; d4 steps at 20 us for the settling run
+* Logic: code 32, cal 0
 vd0 d0s 0 0
 vd1 d1s 0 0
 vd2 d2s 0 0
 vd3 d3s 0 0
-vd4 d4s 0 pwl(0 0 20u 0 20.002u {vdd})
+vd4 d4s 0 0
 vd5 d5s 0 {vdd}
 vcal cals 0 0
 rd0 d0s d0 1k
@@ -31,36 +29,6 @@ vout out lo 0
 vdump dump ldump 0
 vlo lo 0 dc 0.9 ac 0
 vldump ldump 0 0.9
-* Settling copy: the same DAC into core-like loads, diode-connected nfet on 0.3 V with 0.3 pF
-iref2 iref2 0 5n
-rref2 iref2 0 1t
-xdac2 vdd 0 iref2 d0 d1 d2 d3 d4 d5 cal out2 dump2 vn4 euplo_dac
-vout2 out2 lo2 0
-vdump2 dump2 ldump2 0
-xlo lo2 lo2 l03x 0 sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-clo lo2 0 0.3p
-xld ldump2 ldump2 l03 0 sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-cld ldump2 0 0.3p
-vl03 l03 0 0.3
-vlx l03x l03 0
-* Supply-ramp copy at code 32: its own supply, 0 to vdd in 10 us (its DC value is the settled supply),
-* its bias lines built from it as the bias cell builds them: vn4 from an nfet diode on 200 nA, and the
-* 5 nA sink a copy of a 5 nA nfet diode (2 x W=1 L=16) under a W=1 L=2 cascode on a vn4c-like diode stack
-vdd3 vdd3 0 dc {vdd} pwl(0 0 10u {vdd})
-ir3 vdd3 nd3 5n
-xnd3a nd3 nd3 nd3a 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd3b nd3a nd3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnc3 iref3 vnc3 ndc3 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnc3a ndc3 nd3 ndc3a 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnc3b ndc3a nd3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ic3 vdd3 vnc3 200n
-xc3a vnc3 vnc3 vc3a 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc3b vc3a vnc3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-ib43 0 vn43 200n
-xbn3 vn43 vn43 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac3 vdd3 0 iref3 0 0 0 0 0 vdd3 0 out3 dump3 vn43 euplo_dac
-vout3 out3 0 0.9
-vdump3 dump3 0 0.9
 * gmin 1e-15: the default 1e-12 across every junction adds about 1 pA per junction node at 0.9 V,
 * 3 pA per branch, which read as -0.2 LSB of DNL at 31 to 32 in the first cut
 .options abstol=1e-15 reltol=1e-4 chgtol=1e-18 method=gear gmin=1e-15
@@ -117,7 +85,7 @@ echo "gain_err_pct = $&gainerr"
 echo "fixed_err_pct = $&fixerr"
 let ia = 0
 let ramp_ref = 0
-* code 32: supply current of the cell with its follower, gate line and X, ramp copy's settled output
+* code 32: supply current of the cell with its follower, gate line and X
 alter vd0 dc = 0
 alter vd1 dc = 0
 alter vd2 dc = 0
@@ -126,37 +94,12 @@ alter vd4 dc = 0
 alter vd5 dc = hi
 op
 let const.ia = i(vout)
-let const.ramp_ref = i(vout3)
 let idd = -i(vdda)*1e6
 echo "idd_ua = $&idd"
 let vgl = v(xdac.g)
 let vxr = v(iref)
 echo "v_gate_line = $&vgl"
 echo "v_x = $&vxr"
-* loop gain of the follower loop, Middlebrook's double injection at the reference probe:
-* T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(xa)/v(iref) with the probe driven, Ti = -i/(1 + i) with
-* 1 A injected into iref and i the probe's current
-alter @v.xdac.vref[acmag] = 1
-ac dec 20 10 100meg
-let tvx = v(iref)
-let tvy = v(xdac.xa)
-set vplot = $curplot
-alter @v.xdac.vref[acmag] = 0
-alter iinj acmag = 1
-ac dec 20 10 100meg
-let isx = i(v.xdac.vref)
-let tv = -{$vplot}.tvy/{$vplot}.tvx
-let ti = -isx/(1 + isx)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let gain = db(tloop)
-let phase = cph(tloop)*180/pi
-meas ac fc when gain=0 fall=1
-meas ac ph find phase at=fc
-let pm = 180 + ph
-let fck = fc/1e3
-echo "pm_deg = $&pm"
-echo "loop_fc_khz = $&fck"
-alter iinj acmag = 0
 * half-LSB step of cal at code 32
 alter vcal dc = hi
 op
@@ -179,8 +122,8 @@ ac lin 1 10k 10k
 let co63 = abs(imag(i(vout)))/(2*pi*10e3)*1e15
 echo "cout_ff = $&co63"
 alter vlo acmag = 0
-* compliance of out from 0.5 to 1.2 V at codes 63 and 32
-dc vlo 0.5 1.2 0.05
+* compliance of out from 0.5 to 1.2 V at codes 63 and 32 (the two ends: every point is a fresh operating point)
+dc vlo 0.5 1.2 0.7
 meas dc cc find i(vout) at=0.5
 meas dc cd find i(vout) at=1.2
 let sw63 = 100*(cd/cc - 1)
@@ -190,7 +133,7 @@ alter vd1 dc = 0
 alter vd2 dc = 0
 alter vd3 dc = 0
 alter vd4 dc = 0
-dc vlo 0.5 1.2 0.05
+dc vlo 0.5 1.2 0.7
 meas dc ca find i(vout) at=0.5
 meas dc cb find i(vout) at=1.2
 let sw32 = 100*(cb/ca - 1)
@@ -201,55 +144,5 @@ alter vcal dc = hi
 op
 let leak = (i(vout) - @m.xdac.xmfc.msky130_fd_pr__pfet_01v8_lvt[id])*1e12
 echo "leak_pa = $&leak"
-* 16-LSB step, code 32 to 48 at 20 us, into the core-like load
-alter vd5 dc = hi
-alter vcal dc = 0
-tran 10n 40u 0 50n
-let iq = i(vout2)
-let il = i(vlx)
-meas tran ifin avg iq from=36u to=40u
-meas tran lfin avg il from=36u to=40u
-let eo = abs(iq - ifin)
-let el = abs(il - lfin)
-let n = length(time)
-let q = 0
-let ts = 0
-let tl = 0
-while q < n
-  if time[q] > 20u
-    if eo[q] > 15.625p
-      let ts = time[q] - 20u
-    end
-    if el[q] > 15.625p
-      let tl = time[q] - 20u
-    end
-  end
-  let q = q + 1
-end
-let tsu = ts*1e6
-let tlu = tl*1e6
-echo "settle_us = $&tsu"
-echo "settle_load_us = $&tlu"
-* supply ramp: last time the ramp copy's code-32 output is more than 1/4 LSB from its settled (DC)
-* value, counted from vdd reaching 90 % (9 us); and its output 60 us after that (69 us)
-tran 0.1u 200u 0 0.2u
-let io = i(vout3)
-let er = abs(io - const.ramp_ref)
-let n = length(time)
-let q = 0
-let tr = 0
-while q < n
-  if er[q] > 15.625p
-    let tr = time[q]
-  end
-  let q = q + 1
-end
-let tru = (tr - 9u)*1e6
-echo "ramp_settle_us = $&tru"
-meas tran i69 find io at=69u
-let i60 = i69*1e9
-let e60 = (i69 - const.ramp_ref)/62.5e-12
-echo "ramp_i60_na = $&i60"
-echo "ramp_err60_lsb = $&e60"
 .endc
 .end

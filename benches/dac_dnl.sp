@@ -6,8 +6,6 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 iref iref 0 5n
 rref iref 0 1t
-* Loop-gain injection into X (the iref pin); the voltage injection is the cell's reference probe Vref
-iinj 0 iref dc 0 ac 0
 ib4 0 vn4 200n
 xbn vn4 vn4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac vdda 0 iref d0 d1 d2 d3 d4 d5 cal out dump vn4 euplo_dac

@@ -5,7 +5,8 @@ The plan of Euplo was reviewed in rounds, by reading and hand calculation: DR1 t
 one case of a second reading of the benches, R1 to R5 on the first cut and B1 to B5 on the revised
 budgets (both in the specification's review), and G1 to G9 on the redesigned gain path (G1 to G8 by
 a fresh reader before sizing, with schematic runs of a snapshot of the cells; G9 found while
-speeding up the DC benches). This one table carries each finding with its failing case, its
+speeding up the DC benches), and E1 to E5 in a third reading of the channel with its drawn core
+(the specification's review). This one table carries each finding with its failing case, its
 severity, the fix, the test or run that covers it and where it stands.
 
 Where it stands names the run: **S** is the sign-off run ``signoff run signoff/euplo.toml``
@@ -232,12 +233,53 @@ alone); a scratch or ``signoff sim`` run is named where used.
        still at 8.5 nA (tt), 11.9 nA (ss_cold) and 40.9 nA (ff_hot) 400 us later without the
        detector, where 71.2, 73.4 and 69.0 nA are right; with it, at its DC value to the printed digits
        at the three corners. Source stepping finds the intended state with and without it.
+   * - E1
+     - Powered up in full light (10 uA, en low, supply ramped in 10 us, core extracted): at
+       ss_cold the input stage sticks with its pair off, 1.35 uA at 299 us where 671 nA is right.
+     - High
+     - A start-up aid in the input stage.
+     - Start-up at 1 uA and 10 uA at every corner and the input stage's pair-off state at 10 uA,
+       as rows.
+     - Open: not built; on signoff/pending (e1_lit_powerup).
+   * - E2
+     - Sign-off's draws carry one vth0 term for nfets (3.356 mV*um) and no voff term; on the kit's
+       binned cards a weak-inversion nfet varies about 2.4 times more (0.744 against 0.301 mV of
+       Vgs, W = L = 10 um, 10 nA). With the nfet term at 7.4e-3, 30 draws at tt read -0.435 to
+       +0.298 dB after calibration.
+     - High
+     - The benches' draws carry the binned cards' nfet term; the gain path sized to it.
+     - Row ``intercept_err`` over 30 draws at every corner with the raised term.
+     - Open: not built; on signoff/pending (e2_weak_inversion_draws).
+   * - E3
+     - en 60 us after the supply, as the datasheet asks, was never simulated: the first decision
+       falls before the reference stage has settled.
+     - High
+     - Calibration waits until the channel is ready, or a tested larger minimum.
+     - Row ``calsim_ramp`` with en at the supply, 60 us and 100 us after it, every corner.
+     - Open: the row is run with en at the supply and 100 us after it (out of reach, on
+       signoff/pending); the 60 us case is not built (e3_enable_60us).
+   * - E4
+     - Recovery from the dark: at tt V(iin) falls to 0.034 V, and after a step to 10 nA the output
+       is within 1 dB only at 171.6 us.
+     - Medium
+     - Hold the photodiode node near its 3 nA level in the dark, leaking under 10 pA once the
+       photocurrent takes over.
+     - A step from 1 pA to 10 nA, within 1 dB by 50 us, every corner.
+     - Open: not built; on signoff/pending (e4_dark_recovery).
+   * - E5
+     - Supply current at 10 uA is 12.98 uA at tt (8.36 uA at 10 nA, the row's point): M6C, a full
+       copy of M6, makes the level shift M6S draw Iin/2.
+     - Medium
+     - A smaller copy, or a shift fed from a fixed current.
+     - Supply current at 10 uA, tt, at most 12 uA, beside the row at 10 nA.
+     - Open: not built; on signoff/pending (e5_idd_full_light).
 
 Bad input at the typical corner
 -------------------------------
 
 Each was run once at tt on the schematic of the first cut with ``signoff sim signoff/euplo.toml
-badinput --corner tt`` (benches/channel.tcl, mode badinput), before the gain path was redesigned.
+badinput --corner tt`` (then a mode of benches/channel.tcl; now the decks benches/badinput.sp,
+badinput_en.sp and badinput_clock.sp), before the gain path was redesigned.
 
 .. list-table::
    :header-rows: 1

@@ -22,8 +22,10 @@ the total area, as the average of nf independent fingers does.
 usage: reduce.py IN OUT
 """
 import collections
+import re
 import sys
 
+STAGE_NET = re.compile(r'(?<=\s)(xin|xref)_(?=\w)')
 MAX_WIDTH = 600.0   # um; above the schematic's widest device (500 um); a merged nfet of 1500 um found no bin
 
 
@@ -88,6 +90,9 @@ def main(src, dst):
         out.append(line)
     out.insert(2, f'* {sum(len(f) for f in groups.values())} fingers into {len(groups)} groups; '
                   f'{dropped} dummies with all terminals on one net dropped')
+    # the stages' inner nets as the schematic names them: xin_a becomes xin.a, so that a bench
+    # probes xdut.xcore.xin.a in the extracted core as in the schematic
+    out = [line if line.startswith('*') else STAGE_NET.sub(r'\1.', line) for line in out]
     open(dst, 'w').write('\n'.join(out) + '\n')
 
 

@@ -211,3 +211,102 @@ proc law::put {args} {
         puts [format "%s = %.6g" $name $value]
     }
 }
+
+# Solve A x = r for a small dense system by Gaussian elimination with partial pivoting
+proc law::solve {A r} {
+    set n [llength $r]
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $A $i $k]) > abs([lindex $A $p $k])} { set p $i }
+        }
+        if {[lindex $A $p $k] == 0} { error "singular spline system" }
+        if {$p != $k} {
+            set row [lindex $A $k]; lset A $k [lindex $A $p]; lset A $p $row
+            set v [lindex $r $k]; lset r $k [lindex $r $p]; lset r $p $v
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set f [expr {double([lindex $A $i $k]) / [lindex $A $k $k]}]
+            if {$f == 0} continue
+            for {set j $k} {$j < $n} {incr j} {
+                lset A $i $j [expr {[lindex $A $i $j] - $f * [lindex $A $k $j]}]
+            }
+            lset r $i [expr {[lindex $r $i] - $f * [lindex $r $k]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set s [lindex $r $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set s [expr {$s - [lindex $A $i $j] * [lindex $x $j]}]
+        }
+        lset x $i [expr {$s / [lindex $A $i $i]}]
+    }
+    return $x
+}
+
+# Cubic spline through (u, y), u ascending, with not-a-knot ends (a cubic is reproduced exactly);
+# return its values at the points ue, which must lie within u
+proc law::spline {u y ue} {
+    set n [llength $u]
+    if {$n < 4} { error "a spline needs 4 points, not $n" }
+    set h [lmap a [lrange $u 0 end-1] b [lrange $u 1 end] {
+        if {!($b > $a)} { error "spline points must ascend: $a then $b" }
+        expr {$b - $a}
+    }]
+    # second-derivative halves c: continuity of slope inside, third derivative at both end knots
+    set A {}
+    set r {}
+    set row [lrepeat $n 0.0]
+    lset row 0 [lindex $h 1]; lset row 1 [expr {-([lindex $h 0] + [lindex $h 1])}]; lset row 2 [lindex $h 0]
+    lappend A $row; lappend r 0.0
+    for {set i 1} {$i < $n - 1} {incr i} {
+        set h0 [lindex $h [expr {$i - 1}]]
+        set h1 [lindex $h $i]
+        set row [lrepeat $n 0.0]
+        lset row [expr {$i - 1}] $h0; lset row $i [expr {2 * ($h0 + $h1)}]; lset row [expr {$i + 1}] $h1
+        lappend A $row
+        lappend r [expr {3 * (([lindex $y [expr {$i + 1}]] - [lindex $y $i]) / $h1
+                              - ([lindex $y $i] - [lindex $y [expr {$i - 1}]]) / $h0)}]
+    }
+    set row [lrepeat $n 0.0]
+    lset row end-2 [lindex $h end]; lset row end-1 [expr {-([lindex $h end-1] + [lindex $h end])}]; lset row end [lindex $h end-1]
+    lappend A $row; lappend r 0.0
+    set c [solve $A $r]
+    lmap t $ue {
+        if {$t < [lindex $u 0] - 1e-12 || $t > [lindex $u end] + 1e-12} { error "$t lies outside the spline's points" }
+        set i 0
+        while {$i < $n - 2 && $t > [lindex $u [expr {$i + 1}]]} { incr i }
+        set hi [lindex $h $i]
+        set d [expr {$t - [lindex $u $i]}]
+        set ci [lindex $c $i]
+        set cj [lindex $c [expr {$i + 1}]]
+        set b [expr {([lindex $y [expr {$i + 1}]] - [lindex $y $i]) / $hi - $hi * (2 * $ci + $cj) / 3}]
+        expr {[lindex $y $i] + $b * $d + $ci * $d * $d + ($cj - $ci) / (3 * $hi) * $d * $d * $d}
+    }
+}
+
+# Fill a sweep read at fewer points onto the grid of N points a decade over the same range, by the
+# spline in log10(Iin); the range must hold a whole number of grid steps. Return {x y} on the grid.
+proc law::fill {x y n} {
+    if {![string is integer -strict $n] || $n < 1} { error "points a decade must be a positive integer: '$n'" }
+    if {[lindex $x 0] > [lindex $x end]} {
+        set x [lreverse $x]
+        set y [lreverse $y]
+    }
+    set u [log10s $x]
+    set span [expr {([lindex $u end] - [lindex $u 0]) * $n}]
+    set steps [expr {round($span)}]
+    if {$steps < 1 || abs($span - $steps) > 1e-6} {
+        error "[lindex $x 0] to [lindex $x end] is no whole number of steps of 1/$n decade"
+    }
+    set grid [lmap k [lseq 0 $steps] { expr {[lindex $u 0] + double($k) / $n} }]
+    lset grid end [lindex $u end]
+    list [lmap g $grid { expr {10**$g} }] [spline $u $y $grid]
+}
+
+proc law::lseq {a b} {
+    set l {}
+    for {set i $a} {$i <= $b} {incr i} { lappend l $i }
+    return $l
+}

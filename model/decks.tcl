@@ -36,13 +36,13 @@ proc fixture_model {} {
         {nmodel vdd 0 iin iout \1 euplo_fit} benches/fixture.inc
 }
 
-# Photodiode 10 nA * 10^(v(sw)/10), static logic levels
-set source_lines [string map [list ROOT $root] {
+# Supply and photodiode 10 nA * 10^(v(sw)/10); with the static logic levels of benches/static.inc
+set supply_lines {
 vsup vdd 0 {vdd}
 vsw sw 0 0
 bpd ph pd i = 1e-8 * pow(10, v(sw) / 10)
-.include ROOT/benches/static.inc
-}]
+}
+set source_lines "$supply_lines.include $root/benches/static.inc\n"
 
 set control_start ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit"
 
@@ -69,6 +69,36 @@ proc search_lines {{probe ""}} {
         append lines "let output = $probe\necho \"trial_output = \$&output\"\n"
     }
     append lines "if decision > [expr {$vdd / 2.0}]\nset code = \$trial\nend\nlet next = \$bit/2\nset bit = \"\$&next\"\nend\necho \"code = \$code\"\n"
+}
+
+# A successive approximation run in one transient, for a search whose trials must not each be an
+# operating point: with a trial a few pA from the comparator's trip its inverters sit at
+# full gain, where Newton's method does not converge (the operating point falls back to a transient
+# one), whereas in time they settle. Trial k (0 to n-1) holds from start + k*hold to
+# start + (k+1)*hold; 0.1 us before its end v(cmp) is sampled onto a held level (a 1 ns track onto
+# 1 pF, 1 T to ground, so it holds for a second). Returns {lines bits}: the netlist lines, and for
+# each trial the expression of its bit, 0 before the trial, 1 during it, then 1 if the held level is
+# high (keep = high) or low (keep = low). Node and source names start with the given name.
+proc sar_lines {name n start hold keep} {
+    global vdd
+    set half [expr {$vdd / 2.0}]
+    set edge 10e-9
+    set lines {}
+    set bits {}
+    for {set k 0} {$k < $n} {incr k} {
+        set on [expr {$start + $k * $hold}]
+        set end [expr {$on + $hold}]
+        lappend lines [format "v${name}on$k ${name}on$k 0 pwl(0 0 %.9g 0 %.9g 1)" $on [expr {$on + $edge}]]
+        lappend lines [format "v${name}win$k ${name}win$k 0 pwl(0 0 %.9g 0 %.9g 1 %.9g 1 %.9g 0)" \
+            [expr {$end - 100e-9}] [expr {$end - 90e-9}] [expr {$end - 20e-9}] [expr {$end - 10e-9}]]
+        lappend lines [format "v${name}set$k ${name}set$k 0 pwl(0 0 %.9g 0 %.9g 1)" $end [expr {$end + $edge}]]
+        lappend lines "b${name}h$k 0 ${name}h$k i = 1m * v(${name}win$k) * (v(cmp) - v(${name}h$k))"
+        lappend lines "c${name}h$k ${name}h$k 0 1p"
+        lappend lines "r${name}h$k ${name}h$k 0 1t"
+        set drop [expr {$keep eq "high" ? "(v(${name}h$k) > $half ? 0 : 1)" : "(v(${name}h$k) > $half ? 1 : 0)"}]
+        lappend bits "v(${name}on$k) * (1 - v(${name}set$k) * $drop)"
+    }
+    list [join $lines \n] $bits
 }
 
 # Run one deck and return its log; any ngspice error stops the bench

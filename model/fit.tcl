@@ -50,35 +50,73 @@ proc table {file args} {
     return $columns
 }
 
-proc deck_top {title step} {
-    global header netlist source_lines
+proc deck_top {title step sources} {
+    global header netlist
     join [list "* $title" ".include $header" ".include $netlist" [top_copy $step] [fixture_copy] \
-        "iprobe 0 cmpp dc 0" $source_lines] \n
+        "iprobe 0 cmpp dc 0" $sources] \n
 }
 
-# ---- Transistors: law, loop, input pin, supply, trim search ----
+# ---- Transistors: law, loop, input pin, supply ----
 
-set text [deck_top "Euplo model fit: law, loop and trim search on the transistors" 1]
+# Under sign-off's ngspice init every operating point, and every point of a DC sweep, starts afresh
+# with gmin stepping (1.1k to 1.8k Newton iterations, 1 to 2 s on this channel), whereas a step of a
+# transient from a settled state takes two or three. So the law below 10 nA stays a DC sweep (its
+# floor takes milliseconds to settle), and from 10 nA to 10 uA its levels are held in one transient
+# from the operating point at 10 nA, each read at the end of its hold: 200 us at 10 nA, scaled with
+# 1/I down to 80 us, so that the loop's ringing at ff_hot (a period near 20 us, falling by about 3
+# each half period) has died under 1 pA. Gear's method, with steps of at most 2 us: the
+# trapezoidal rule rings on the channel's stiff nodes over such steps.
+set law_pwl {0 0}
+set law_end {}
+set t 0
+for {set db 0} {$db <= 30} {incr db 2} {
+    if {$db > 0} {
+        set t [expr {$t + 1e-6}]
+        lappend law_pwl [format %.9g $t] $db
+    }
+    set hold [expr {max(80e-6, 200e-6 * 1e-8 / (1e-8 * 10 ** ($db / 10.0)))}]
+    set t [expr {$t + $hold}]
+    lappend law_pwl [format %.9g $t] $db
+    lappend law_end $t $hold
+}
+
+set text [deck_top "Euplo model fit: law and loop on the transistors" 1 $source_lines]
 append text "$control_start
-* law at code 32, cal low: 1 nA to 10 uA, 5 points a decade
-dc vsw -10 30 2
+* law at code 32, cal low: 1 nA to 6.3 nA, 5 points a decade, as operating points
+dc vsw -10 -2 2
 wrdata $dir/transfer.dat i(vpdm) i(vadc) v(iin) i(vsup)
 * 50 pA step into Ib2 at 50 nA, 5 us in
 alter vsw dc = [expr {10 * log10(5)}]
 tran 0.1u 45u 0 0.1u
 wrdata $dir/loop.dat i(vadc)
-* trim search with cal high at 10 nA, then codes 0 and 63
-[search_lines v.xdut.vmcmp#branch]"
-foreach code {0 63} {
-    append text "[code_lines $code]op\nlet output = v.xdut.vmcmp#branch\necho \"code${code}_output = \$&output\"\n"
-}
-append text "let source = v.xdut.vmcal#branch\necho \"cal_source = \$&source\"\n.endc"
+* law from 10 nA to 10 uA, 5 points a decade held in one transient, the Ib2 step off
+alter @i.xdut.istep\[pulse\] = \[ 0 0 5u 20n 20n 1 2 \]
+alter @vsw\[pwl\] = \[ $law_pwl \]
+option method=gear
+tran 1u [format %.9g [expr {$t + 1e-6}]] 0 2u
+wrdata $dir/law.dat i(vpdm) i(vadc) v(iin) i(vsup)
+.endc"
 set log [simulate transistors $text]
-set cal_source [value $log cal_source]
 
-# law at code 32
+# law at code 32: the sweep's points, then each held level at the end of its hold, which must have
+# settled: its output moves by no more than 10 pA (0.0005 dB) over the hold's last fifth
 lassign [table $dir/transfer.dat 1 2 3 4] Iin Iout Viin Isup
-if {[llength $Iin] != 21} { stop "the law sweep gave [llength $Iin] points, not 21" }
+if {[llength $Iin] != 5} { stop "the law sweep gave [llength $Iin] points, not 5" }
+lassign [table $dir/law.dat 0 1 2 3 4] time law_in law_out law_pin law_sup
+foreach {end hold} $law_end {
+    if {[catch {
+        lappend Iin [law::at $time $law_in $end]
+        lappend Iout [law::at $time $law_out $end]
+        lappend Viin [law::at $time $law_pin $end]
+        lappend Isup [law::at $time $law_sup $end]
+        set moved [expr {[lindex $Iout end] - [law::at $time $law_out [expr {$end - $hold / 5}]]}]
+    } message]} { stop "law.dat: $message" }
+    if {abs($moved) > 10e-12} {
+        stop [format "the law's level at %.3g A had not settled: its output moved %.3g A over the last %.3g s" \
+            [lindex $Iin end] $moved [expr {$hold / 5}]]
+    }
+}
+if {[llength $Iin] != 21} { stop "the law gave [llength $Iin] points, not 21" }
 if {[catch {fit::law $Iin $Iout} law]} { stop $law }
 lassign $law slope i0 lift bend
 if {[catch {fit::floor_width $Iin $Iout $slope $i0 $lift $bend} floor]} { stop $floor }
@@ -94,56 +132,108 @@ set idd [expr {-[lindex $Isup $at10n] - [lindex $Iout $at10n]}]
 lassign [table $dir/loop.dat 0 1] time loop_out
 if {[catch {fit::settle_tau $time $loop_out 5.01e-6} tau_loop]} { stop $tau_loop }
 
+# ---- Transistors: trim search ----
+
+# The search as the logic runs it, with cal high at 10 nA, in one transient (sar_lines) from the
+# operating point at code 0, where the comparator is far from its trip: code 0 for 100 us, six
+# trials of 100 us, each decided where the comparator stands at its end, then code 63. The outputs
+# at the trials' codes and at 0 and 63 give the DAC's span; each must have settled, moving by no
+# more than 10 pA over its last 20 us.
+set hold 100e-6
+lassign [sar_lines cs 6 $hold $hold high] sar bits
+set lines [list "* logic levels from 1 k sources, as benches/static.inc: code 0 until $hold s, then the" \
+    "* search's trials, code 63 after them, cal and cmp_en high" $sar \
+    [format "vcs63 cs63 0 pwl(0 0 %.9g 0 %.9g 1)" [expr {7 * $hold}] [expr {7 * $hold + 10e-9}]]]
+set weights {}
+foreach b {0 1 2 3 4 5} {
+    lappend lines "bd$b sd$b 0 v = $vdd * max([lindex $bits [expr {5 - $b}]], v(cs63))" "rd$b sd$b d$b 1k"
+    lappend weights "[expr {1 << $b}] * v(sd$b)"
+}
+lappend lines "* the code as a number, read back at each trial" "btrim trim 0 v = ([join $weights { + }]) / $vdd" \
+    "vcal scal 0 $vdd" "vcen scen 0 $vdd" "rcal scal cal 1k" "rcen scen cmp_en 1k"
+set text [deck_top "Euplo model fit: trim search on the transistors" 0 "$supply_lines[join $lines \n]\n"]
+set tend [expr {8 * $hold}]
+append text "$control_start
+option method=gear
+tran 1u [format %.9g [expr {$tend + 1e-6}]] 0 2u
+wrdata $dir/search.dat v(trim) v.xdut.vmcmp#branch v.xdut.vmcal#branch [join [lmap k {0 1 2 3 4 5} { string cat "v(csh$k)" }]]
+.endc"
+simulate search $text
+set half [expr {$vdd / 2.0}]
+if {[catch {
+    set columns [table $dir/search.dat 0 1 2 3 4 5 6 7 8 9]
+    set time [lindex $columns 0]
+    lassign [lrange $columns 1 3] trim cmp_out cal_out
+    set levels [lmap h [lrange $columns 4 end] { law::at $time $h $tend }]
+    lassign [fit::code_search $levels $half] codes code
+    set outputs {}
+    foreach trial $codes k {0 1 2 3 4 5} {
+        set end [expr {($k + 2) * $hold - 0.2e-6}]
+        set read [law::at $time $trim $end]
+        if {abs($read - $trial) > 0.01} { error "trial $k ran at code $read, where its decisions give $trial" }
+        lappend outputs [law::at $time $cmp_out $end]
+        set moved [expr {[lindex $outputs end] - [law::at $time $cmp_out [expr {$end - 20e-6}]]}]
+        if {abs($moved) > 10e-12} { error "the output at code $trial had not settled: it moved $moved A over 20 us" }
+    }
+    lappend codes 0 63
+    lappend outputs [law::at $time $cmp_out [expr {$hold - 0.2e-6}]] [law::at $time $cmp_out [expr {$tend - 0.2e-6}]]
+    set cal_source [law::at $time $cal_out [expr {$tend - 0.2e-6}]]
+} message]} { stop "search: $message" }
+note "search: trials [join [lrange $codes 0 5] {, }], code $code"
+
 # DAC from the output with cal high at the search's codes and at 0 and 63
-set codes [values $log trial]
-set outputs [values $log trial_output]
-if {[llength $codes] != 6 || [llength $outputs] != 6} { stop "the search printed [llength $codes] trials" }
-lappend codes 0 63
-lappend outputs [value $log code0_output] [value $log code63_output]
-set code [expr {int([value $log code])}]
 if {[catch {fit::span $codes $outputs $slope} span]} { stop $span }
 set out_at [dict create {*}[concat {*}[lmap c $codes o $outputs { list [expr {int($c)}] $o }]]]
 set ical [fit::ical [dict get $out_at 32] $slope $i0 $span]
 
 # ---- Transistors: comparator threshold, its delay, output at 1 uA at the trim code ----
 
-# the threshold lies between the outputs at code + 1 and code (cal high): bisect the probe current
-# over that span, or over a wider one where the search ended on a rail
+# The threshold lies between the outputs at code + 1 and code (cal high): a bisection of the probe
+# current over that span, or over a wider one where the search ended on a rail. An operating point
+# with the probe a few pA from the trip does not converge (the comparator's inverters at full gain;
+# ss_cold draw 6 fell back to a transient operating point about 6 pA under it), so the bisection
+# runs in one transient (sar_lines) from an operating point with the probe 2 nA under the span:
+# 100 us to settle, then trials of 150 us, each decided where the comparator stands at its end. A
+# trial some pA from the trip is decided within 30 us; one within about 1 pA of it may still go
+# either way after 150 us, which moves the threshold by one step of the bisection.
 set lsb [expr {$slope * log10((1 + $span * ($code + 0.5 - 32) / 32) / (1 + $span * ($code - 0.5 - 32) / 32))}]
 set low [expr {$code == 63 ? -40e-9 : -1.3 * $lsb}]
 set high [expr {$code == 0 ? 40e-9 : 0.3 * $lsb}]
 set steps [expr {$code == 0 || $code == 63 ? 12 : 7}]
-set half [expr {$vdd / 2.0}]
+set settle 100e-6
+set hold 150e-6
+lassign [sar_lines ps $steps $settle $hold low] sar bits
+set terms {}
+foreach bit $bits k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {$steps - 1}]] {
+    lappend terms [format "%.9g * %s" [expr {($high - $low) * 1e9 / 2 ** ($k + 1)}] $bit]
+}
+set tend [expr {$settle + $steps * $hold}]
 
-set text [deck_top "Euplo model fit: comparator and output at the trim code on the transistors" 0]
-append text "istep 0 cmpp dc 0 pulse(0 1n 1u 5n 5n 1 2)\n"
+set text [deck_top "Euplo model fit: comparator and output at the trim code on the transistors" 0 $source_lines]
+append text "* probe current in nA: 2 nA under the span at the operating point, the span's low end from 2 us,
+* then the bisection's trials; vsar turns it off after the bisection
+$sar
+[format "vpbase pbase 0 pwl(0 %.9g 1u %.9g 2u %.9g)" [expr {$low * 1e9 - 2}] [expr {$low * 1e9 - 2}] [expr {$low * 1e9}]]
+bplevel plevel 0 v = v(pbase) + [join $terms { + }]
+vsar sar 0 1
+bsar 0 cmpp i = 1n * v(sar) * v(plevel)
+istep 0 cmpp dc 0
+"
 append text "$control_start
 alter vcal dc = $vdd
 alter vcen dc = $vdd
 [code_lines $code]* probe current into the comparator's input, bisected across its threshold
-set low = $low
-set high = $high
-repeat $steps
-let middle = (\$low + \$high)/2
-set middle = \"\$&middle\"
-alter iprobe dc = \$middle
-op
-let decision = v(cmp)
-let output = v.xdut.vmcmp#branch
-let copy = -v.xdut.vmne#branch
-echo \"probe = \$middle\"
-echo \"probe_cmp = \$&decision\"
-echo \"probe_output = \$&output\"
-echo \"probe_copy = \$&copy\"
-if decision > $half
-set high = \$middle
-else
-set low = \$middle
-end
-end
-* from 1/2 nA under the threshold, a 1 nA step at 1 us
-let start = (\$low + \$high)/2 - 0.5n
+option method=gear
+tran 1u [format %.9g [expr {$tend + 1e-6}]] 0 2u
+wrdata $dir/comparator.dat v(plevel) v.xdut.vmcmp#branch v.xdut.vmne#branch [join [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {$steps - 1}]] { string cat "v(psh$k)" }]]
+* from 1/2 nA under the threshold (the middle of the last interval, its low end read after the
+* last decision), a 1 nA step at 1 us
+meas tran last_low find v(plevel) at=[format %.9g [expr {$tend + 0.5e-6}]]
+let start = 1n * last_low + [format %.9g [expr {($high - $low) / 2 ** ($steps + 1)}]] - 0.5n
+alter vsar dc = 0
 alter iprobe dc = \$&start
+alter @istep\[pulse\] = \[ 0 1n 1u 5n 5n 1 2 \]
+option method=trap
 tran 0.01u 6u 0 0.01u
 meas tran decided when v(cmp)=$half rise=1
 * output at 1 uA, cal low
@@ -156,15 +246,28 @@ let output = i(vadc)
 echo \"iout_1u = \$&output\"
 .endc"
 set log [simulate comparator $text]
-set probes [values $log probe]
-set levels [values $log probe_cmp]
-if {[llength $probes] != $steps || [llength $levels] != $steps} { stop "the bisection printed [llength $probes] steps, not $steps" }
+if {[catch {
+    set columns [table $dir/comparator.dat 0 1 2 3 {*}[lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {$steps - 1}]] { expr {4 + $k} }]]
+    set time [lindex $columns 0]
+    lassign [lrange $columns 1 3] plevel cmp_out copy_out
+    set levels [lmap h [lrange $columns 4 end] { law::at $time $h $tend }]
+    lassign [fit::bisect $low $high $levels $half] trials
+    set probes {}
+    for {set k 0} {$k < $steps} {incr k} {
+        lappend probes [expr {1e-9 * [law::at $time $plevel [expr {$settle + ($k + 1) * $hold - 0.2e-6}]]}]
+        if {abs([lindex $probes end] - [lindex $trials $k]) > 1e-3 * ($high - $low)} {
+            error "trial $k ran at [lindex $probes end] A, where its decisions give [lindex $trials $k] A"
+        }
+    }
+    set end [expr {$tend - 0.2e-6}]
+    set probe_output [law::at $time $cmp_out $end]
+    set copy [expr {-[law::at $time $copy_out $end]}]
+} message]} { stop "comparator: $message" }
 set above [lmap p $probes v $levels { if {$v > $half} { set p } else continue }]
 set below [lmap p $probes v $levels { if {$v > $half} continue else { set p } }]
 if {[llength $above] == 0 || [llength $below] == 0} { stop "the comparator's threshold lies outside [expr {$low * 1e9}] to [expr {$high * 1e9}] nA of probe" }
 set probe_at [expr {([tcl::mathfunc::min {*}$above] + [tcl::mathfunc::max {*}$below]) / 2}]
-set ith [expr {[lindex [values $log probe_output] end] + $probe_at}]
-set copy [lindex [values $log probe_copy] end]
+set ith [expr {$probe_output + $probe_at}]
 set high_level [tcl::mathfunc::max {*}$levels]
 set low_level [tcl::mathfunc::min {*}$levels]
 set cmp_swing [expr {($high_level - $low_level) / $vdd}]

@@ -257,6 +257,33 @@ proc fit::settle_tau {t y tstep} {
     expr {($last - $tstep) / log(64)}
 }
 
+# Trim search replayed from the comparator's six sampled levels: a level above half keeps the
+# trial's bit. Return {trials code}: the six trial codes and the code the search ends on
+proc fit::code_search {levels half} {
+    if {[llength $levels] != 6} { error "a trim search takes 6 decisions, not [llength $levels]" }
+    set code 0
+    set trials {}
+    foreach level $levels bit {32 16 8 4 2 1} {
+        set trial [expr {$code + $bit}]
+        lappend trials $trial
+        if {$level > $half} { set code $trial }
+    }
+    list $trials $code
+}
+
+# Bisection of [low, high] replayed from the comparator's sampled levels, one a trial at the
+# middle: a level above half moves high to the middle, else low. Return {trials low high}
+proc fit::bisect {low high levels half} {
+    if {!($low < $high)} { error "a bisection needs low < high, not $low and $high" }
+    set trials {}
+    foreach level $levels {
+        set middle [expr {($low + $high) / 2.0}]
+        lappend trials $middle
+        if {$level > $half} { set high $middle } else { set low $middle }
+    }
+    list $trials $low $high
+}
+
 # First x where y crosses level, interpolated linearly
 proc fit::crossing {x y level} {
     foreach xa [lrange $x 0 end-1] xb [lrange $x 1 end] ya [lrange $y 0 end-1] yb [lrange $y 1 end] {

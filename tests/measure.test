@@ -213,6 +213,79 @@ test intercept-no50n {a sweep that starts above 50 nA fails} -body {
     fails intercept [case above50n.txt]
 } -result failed
 
+test intercept-grid {a bent law read every 5 dB and filled onto the 1 dB grid reads as the 1 dB sweep} -body {
+    concat [figures intercept -grid 10 [case curved5db.txt]] [figures intercept [case curved.txt]]
+} -match near -result {err_db {0.718364 1e-5} slope_nA {216.376 1e-4} residual_db {-0.034169 1e-5} err_db {0.718364 1e-5} slope_nA {216.376 1e-4} residual_db {-0.034169 1e-5}}
+
+test intercept-grid-coarse {the same 5 dB points fitted as they are read: 0.033 dB off the 1 dB grid's fit} -body {
+    figures intercept [case curved5db.txt]
+} -match near -result {err_db {0.685139 1e-5} slope_nA {217 1e-4} residual_db {-0.04732 1e-5}}
+
+test intercept-code {residual in LSB: 3.01 dB is 55.8 LSB at code 32 (5 nA) and 33.6 LSB at code 0 (3 nA)} -body {
+    concat [figures intercept -code 32 [case iz10n.txt]] [figures intercept -code 0 [case iz10n.txt]]
+} -match near -result {err_db 3.0103 slope_nA 200 residual_db 3.0103 residual_lsb {55.798 0.01}
+                       err_db 3.0103 slope_nA 200 residual_db 3.0103 residual_lsb {33.615 0.01}}
+
+test intercept-precal {the precalibration sweep is read from its own file, in either order} -body {
+    concat [figures intercept -precal [case iz10n.txt] [case ideal.txt]] [figures intercept -precal [case ideal.txt] [case iz2n5.txt]]
+} -match near -result {err_db 0 slope_nA 200 residual_db 0 precal_db 3.0103 err_db -3.0103 slope_nA 200 residual_db -3.0103 precal_db 0}
+
+test intercept-grid-few {a spline of three points fails} -body {
+    set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] euplo-three-[pid].txt]
+    set f [open $tmp w]
+    puts $f " iin iout\n 1e-8 6e-8\n 1e-7 2.6e-7\n 1e-6 4.6e-7"
+    close $f
+    fails intercept -grid 10 $tmp
+} -cleanup { file delete $tmp } -result failed
+
+test intercept-options {a bad grid, a bad code, an option without value or an unknown option fails} -body {
+    list [fails intercept -grid 0 [case curved5db.txt]] [fails intercept -grid x [case curved5db.txt]] \
+        [fails intercept -code 64 [case ideal.txt]] [fails intercept -code 1.5 [case ideal.txt]] \
+        [fails intercept -code [case ideal.txt]] [fails intercept -slope 2 [case ideal.txt]] \
+        [fails intercept -precal [case absent.txt] [case ideal.txt]]
+} -result {failed failed failed failed failed failed failed}
+
+# ---- points ----
+
+proc run_folder {name precal final} {
+    set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] euplo-points-[pid] $name]
+    file mkdir $tmp
+    file copy -force [case $precal] [file join $tmp precal.dat]
+    file copy -force [case $final] [file join $tmp final.dat]
+    return $tmp
+}
+
+test points-cubic {a law bent by a cubic reads the same from every 5th point: the spline gives it back} -body {
+    figures points 5 0 1 [run_folder a curved.txt curved.txt] [run_folder b ideal.txt dr4.txt]
+} -cleanup {
+    file delete -force [file dirname [run_folder a curved.txt curved.txt]]
+} -match near -result {worst_diff_db {0 1e-6}}
+
+test points-quartic {every 5th point of a law bent by (log10(Iin) + 8)^4 misses the 1 dB fit} -setup {
+    set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] euplo-points-q-[pid]]
+    file mkdir $tmp
+    set f [open [file join $tmp final.dat] w]
+    puts $f " iin iout"
+    for {set k 0} {$k <= 30} {incr k} {
+        set u [expr {$k / 10.0}]
+        puts $f " [expr {1e-8 * 10**$u}] [expr {200e-9 * ($u + log10(2)) + 4e-9 * $u**4}]"
+    }
+    close $f
+    file copy [file join $tmp final.dat] [file join $tmp precal.dat]
+} -body {
+    set r [figures points 5 0 1 $tmp]
+    list [lindex $r 0] [expr {abs([lindex $r 1]) > 1e-4}]
+} -cleanup {
+    file delete -force $tmp
+} -result {worst_diff_db 1}
+
+test points-bad {a step of 1, a sweep of other than 31 points or a missing file fails} -body {
+    list [fails points 1 0 1 [run_folder c curved.txt curved.txt]] [fails points 5 0 1 [run_folder d curved5db.txt curved.txt]] \
+        [fails points 5 0 1 [file join $cases absent]] [fails points 5 0 1]
+} -cleanup {
+    file delete -force [file dirname [run_folder c curved.txt curved.txt]]
+} -result {failed failed failed failed}
+
 # ---- slope_tc ----
 
 test slope_tc-drift {196 and 206 nA/decade against 200: -2% and +3%} -body {
@@ -336,6 +409,6 @@ test cases-current {make_cases.tcl writes the committed cases byte for byte} -se
     list [llength $files] $differ
 } -cleanup {
     file delete -force $tmp
-} -result {15 {}}
+} -result {17 {}}
 
 cleanupTests

@@ -174,6 +174,28 @@ test tau-unsettled {a response still moving at the end fails} -body {
     fit::settle_tau {*}[step_response 20e-6] 5e-6
 } -returnCodes error -match glob -result {*not settled*}
 
+test search-replay {trim search replayed from its six sampled levels: 48 high, the rest low} -body {
+    fit::code_search {1.62 1.62 0 0 0 0} 0.81
+} -result {{32 48 56 52 50 49} 48}
+
+test search-rails {a search that keeps every bit ends on 63, one that keeps none on 0} -body {
+    list [lindex [fit::code_search {1.6 1.6 1.6 1.6 1.6 1.6} 0.81] 1] \
+        [lindex [fit::code_search {0 0 0 0 0 0} 0.81] 1]
+} -result {63 0}
+
+test search-five {a search of five decisions fails} -body {
+    fit::code_search {0 0 0 0 0} 0.81
+} -returnCodes error -match glob -result {*6 decisions*}
+
+test bisect-replay {bisection replayed: trials at the middles, the last interval} -body {
+    lassign [fit::bisect -1.0 1.0 {0 1.62 0} 0.81] trials low high
+    list {*}$trials $low $high
+} -match near -result {0 0.5 0.25 0.25 0.5}
+
+test bisect-empty {a bisection of an empty interval fails} -body {
+    fit::bisect 1.0 1.0 {0} 0.81
+} -returnCodes error -match glob -result {*low < high*}
+
 test crossing-rise {crossing of a rising signal} -body {
     fit::crossing {0 1 2 3} {0 0 2 2} 1
 } -match near -result {1.5}

@@ -17,10 +17,10 @@ proc write {name header rows} {
 # Count from a to b
 proc lseq {a b} { set l {}; for {set i $a} {$i <= $b} {incr i} { lappend l $i }; return $l }
 
-# Sweep Iin from 10 nA to 10 uA, 10 points a decade, through the law given as a body in Iin
-proc sweep {name law {from 0} {to 30}} {
-    write $name {iin iout} [lmap k [lseq $from $to] {
-        set Iin [expr {1e-8*10**($k/10.0)}]
+# Sweep Iin from 10 nA to 10 uA, 10 points a decade (or every STEP dB), through the law given as a body in Iin
+proc sweep {name law {from 0} {to 30} {step 1}} {
+    write $name {iin iout} [lmap k [lseq 0 [expr {($to - $from) / $step}]] {
+        set Iin [expr {1e-8*10**(($from + $k*$step)/10.0)}]
         list $Iin [apply [list Iin [list expr $law]] $Iin]
     }]
 }
@@ -44,6 +44,11 @@ write dr3_down.txt {iin iout} [lreverse [lmap k [lseq 0 30] {
     set Iin [expr {1e-8*10**($k/10.0)}]
     list $Iin [expr {200e-9 + 1.02*$S0*log10($Iin/50e-9)}]
 }]]
+
+# a law bent by a cubic in log10(Iin) (54 nA, 2.7 dB, at 10 uA), on the 1 dB grid and every 5 dB:
+# the spline through the 5 dB points gives back the 1 dB grid exactly
+sweep curved.txt {$::S0*log10($Iin/5e-9) + 2e-9*(log10($Iin) + 8)**3}
+sweep curved5db.txt {$::S0*log10($Iin/5e-9) + 2e-9*(log10($Iin) + 8)**3} 0 30 5
 
 # slopes for the drift: 196 and 206 nA/decade through 5 nA
 sweep slope196.txt {196e-9*log10($Iin/5e-9)}

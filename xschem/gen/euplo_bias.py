@@ -1,17 +1,14 @@
 # Types out xschem/euplo_bias.sch and .sym from a device list
 import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from schgen import Sch, sym, MOS_T
+from schgen import Sch, sym
 s = Sch()
 ports = [('vdd','inout'),('vss','inout'),('ib50','in'),('ib3','in'),('r50','out'),('r5','out'),
          ('cal50','out'),('dacref','inout'),('vn4','out'),('vn4c','out'),('vp4','out')]
 kinds = {'in':'ipin','out':'opin','inout':'iopin'}
 for nm,d in ports: s.pin(kinds[d], nm)
 def nlvt(name, W, L, d, g, src, b, reason=None):
-    # low-Vt nfet, placed and labelled as Sch.mos places an nfet
-    x, y = s._pos()
-    s.items.append(MOS_T.format(m='nfet_01v8_lvt', x=x, y=y, name=name, W=W, L=L))
-    s.label(x+20, y-30, d); s.label(x-20, y, g); s.label(x+20, y+30, src); s.label(x+20, y, b)
-    s._reason(x, y, reason)
+    # low-Vt nfet
+    s.mos('nl', name, W, L, d, g, src, b, reason)
 def mim(name, W, L, top, bot, reason):
     # MIM capacitor (cap_mim_m3_1, about 2 fF/um2), c0 on top
     x, y = s._pos()
@@ -20,7 +17,7 @@ def mim(name, W, L, top, bot, reason):
     s._reason(x, y, reason)
 # ib50 reference: four W=1 L=16 units in series at 50 nA under a W=1 L=8 cascode at vn4c, the very
 # stack that each copy below repeats, so reference and copies sit at one drain voltage. The pin is the
-# cascode's drain; a low-Vt follower from vdd drives the 45 gates (about 3.8 pF) of line g50 from it.
+# cascode's drain; a low-Vt follower from vdd drives the 45 unit gates (about 3.8 pF) of line g50 from it.
 # The loop pin -> MF1 -> g50 -> M9..M12 -> pin forces the reference's current to the pin's whatever
 # the follower's Vgs, so the follower adds no error; the 50 nA then only moves the pin (CC1, CC2).
 s.mos('n','M8',1,8,'ib50','vn4c','n50s','vss','ib50 reference cascode, as every copy: holds the stack at the copies\' drain voltage')
@@ -34,8 +31,7 @@ mim('CC1', 11, 11, 'ib50', 'vdd', 'loop compensation, half of 0.55 pF: crossing 
 mim('CC2', 11, 11, 'ib50', 'vss', 'other half to vss: the supply ramp lifts the pin by half its step, no more')
 s.newrow()
 # vn4 from the bench's 2 uA: ten W=1 L=16 units, 200 nA each; 2 uA charges the chip's vn4 gates in a few us
-for k in range(10):
-    s.mos('n',f'MV{k}',1,16,'ib3','ib3','vss','vss','ib3 diode, unit %d of 10: each vn4 unit then carries 200 nA' % (k+1) if k==0 else None)
+s.mos('n','MV',1,16,'ib3','ib3','vss','vss','ib3 diode, 10 units W=1 L=16 in parallel (mult=10): each vn4 unit then carries 200 nA', mult=10)
 s.res('R1', 0.35, 2, 'ib3', 'vn4', 'vss', 'isolates the ib3 pin from the vn4 gate line; no DC current')
 s.newrow()
 # vn4c: a vp4 unit into a long diode, sets the cascodes' gates
@@ -47,41 +43,42 @@ s.newrow()
 s.mos('p','M6',1,8,'vp4','vp4','vdd','vdd','vp4 diode, unit W=1 L=8 at 200 nA')
 s.mos('n','M7',1,16,'vp4','vn4','vss','vss','vn4 unit into the vp4 diode')
 s.newrow()
-# 500 nA into the PMOS diode: ten copies of the ib50 stack on line g50
+# 500 nA into the PMOS diode: ten copies of the ib50 stack on line g50, written as one stack of devices
+# of mult=10 (identical stacks in parallel share their inner nodes)
 n = 13
-for k in range(10):
-    s.mos('n',f'M{n}',1,8,'vp50','vn4c',f'm50s{k}','vss','cascode of an ib50 copy into the PMOS diode, same as the reference\'s' if k==0 else None); n += 1
-    for i in range(4):
-        d = f'm50s{k}' if i==0 else f'm50a{k}_{i}'
-        src = 'vss' if i==3 else f'm50a{k}_{i+1}'
-        s.mos('n',f'M{n}',1,16,d,'g50',src,'vss','ib50 copy, same stack as the reference: 64 um2, 0.4 % against it' if (k==0 and i==0) else None); n += 1
-    s.newrow()
+s.mos('n',f'M{n}',1,8,'vp50','vn4c','m50s','vss','cascode of the ten ib50 copies into the PMOS diode (mult=10), each as the reference\'s', mult=10); n += 1
+for i in range(4):
+    d = 'm50s' if i==0 else f'm50a{i}'
+    src = 'vss' if i==3 else f'm50a{i+1}'
+    s.mos('n',f'M{n}',1,16,d,'g50',src,'vss','ten ib50 copies (mult=10), each the reference\'s stack: 64 um2, 0.4 % against it' if i==0 else 'ten ib50 copies, series unit (mult=10)', mult=10); n += 1
+s.newrow()
 # PMOS side: one 50 nA unit everywhere, 3 x W=1.6 L=19 (Vov about 0.3 V, 91 um2: 0.45 % of sigma) under
 # its own cascode gated at the diode node; the legs differ only by how many units they repeat
-def unit(tag, out, reason, creason):
+def unit(tag, out, reason, creason, count=1, name=None):
+    # count: identical units in parallel, one stack of devices of mult=count; name: the cascode's,
+    # where a bench reads the output current from it
     global n
-    s.mos('p',f'M{n}',2,0.5,out,'vp50',f'{tag}d','vdd',creason); n += 1
+    s.mos('p',name or f'M{n}',2,0.5,out,'vp50',f'{tag}d','vdd',creason,mult=count); n += 1
     for i in range(3):
         src = 'vdd' if i==0 else f'{tag}{i}'
         d = f'{tag}d' if i==2 else f'{tag}{i+1}'
-        s.mos('p',f'M{n}',1.6,19,d,'vp50',src,'vdd',reason if i==0 else None); n += 1
-for k in range(10):
-    unit(f'pd{k}_', 'vp50', f'500 nA diode, unit {k+1} of 10: 3 x W=1.6 L=19 at 50 nA' if k==0 else f'500 nA diode, unit {k+1} of 10',
-         'unit cascode, wide and short: holds the unit at vdd - Vdsat' if k==0 else None)
-    s.newrow()
-unit('pc_', 'cal50', 'cal source, one unit: 50 nA = N*Ib2', 'cal cascode: output 0.3 to 1.2 V')
+        s.mos('p',f'M{n}',1.6,19,d,'vp50',src,'vdd',reason if i==0 else
+              'series unit of the stack' + (f' (mult={count})' if count > 1 else ''),mult=count); n += 1
+unit('pd_', 'vp50', '500 nA diode, 10 units in parallel (mult=10), each 3 x W=1.6 L=19 at 50 nA',
+     'unit cascode, wide and short: holds the unit at vdd - Vdsat (mult=10, one a unit)', count=10)
 s.newrow()
-unit('p5_', 'r5', 'reference stage, 50 nA side: one unit', 'r5 cascode, as every unit')
+unit('pc_', 'cal50', 'cal source, one unit: 50 nA = N*Ib2', 'cal cascode: output 0.3 to 1.2 V', name='MOCAL')
 s.newrow()
-for k in range(10):
-    unit(f'p50{k}_', 'r50', f'reference stage, 500 nA side, unit {k+1} of 10: N = 10 by repetition',
-         'r50 cascodes, one a unit' if k==0 else None)
-    s.newrow()
+unit('p5_', 'r5', 'reference stage, 50 nA side: one unit', 'r5 cascode, as every unit', name='MO5')
+s.newrow()
+unit('p50_', 'r50', 'reference stage, 500 nA side: 10 units in parallel (mult=10), N = 10 by repetition',
+     'r50 cascodes, one a unit (mult=10)', count=10, name='MO50')
+s.newrow()
 # vp50 kick: at power-up the 12 pF of vp50 sit near vdd and the 500 nA alone would take some 30 us to
 # pull them down. A replica of one unit's first device shows whether the units conduct; while it
 # carries less than a stack of four vn4 units (about 50 nA, a third of its settled 150 nA), kick node kp is
 # high and MK1 pulls vp50 down with up to the current of MK2. Once on, kp sits at 0 V and MK1 is off.
-s.mos('p','MR1',1.6,19,'kd','vp50','vdd','vdd','vp50 replica, one unit device: 3 times a unit, 150 nA settled; 1 of 70 gates on vp50')
+s.mos('p','MR1',1.6,19,'kd','vp50','vdd','vdd','vp50 replica, one unit device: 3 times a unit, 150 nA settled; 1 of 70 unit gates on vp50')
 for i in range(4):
     s.mos('n',f'MR{2+i}',1,16,'kd' if i==0 else f'kds{i}','vn4','vss' if i==3 else f'kds{i+1}','vss',
           'replica\'s threshold, four vn4 units in series: about 50 nA, a third of the replica\'s' if i==0 else 'replica\'s threshold, series unit')
@@ -93,9 +90,8 @@ s.newrow()
 # dacref: one 50 nA unit into ten NMOS legs; one leg copied out of the DAC's reference pin gives 5 nA
 unit('pr_', 'nd5', 'DAC reference, one 50 nA unit', 'its cascode')
 s.newrow()
-for k in range(10):
-    s.mos('n','M%d'%n,1,16,'nd5','nd5',f'nd5a{k}','vss','5 nA diode leg, 2 x W=1 L=16; ten legs take the 50 nA' if k==0 else None); n+=1
-    s.mos('n','M%d'%n,1,16,f'nd5a{k}','nd5','vss','vss',None); n+=1
+s.mos('n','M%d'%n,1,16,'nd5','nd5','nd5a','vss','5 nA diode, ten legs of 2 x W=1 L=16 in parallel (mult=10) take the 50 nA',mult=10); n+=1
+s.mos('n','M%d'%n,1,16,'nd5a','nd5','vss','vss','5 nA diode, lower half of the ten legs (mult=10)',mult=10); n+=1
 s.newrow()
 s.mos('n','M%d'%n,1,2,'dacref','vn4c','ndc','vss','dacref cascode: holds the copy near its diode Vds'); n+=1
 s.mos('n','M%d'%n,1,16,'ndc','nd5','ndc2','vss','dacref copy, one leg: 5 nA'); n+=1

@@ -1,6 +1,6 @@
 # Types out xschem/euplo_dac.sch and .sym from a device list
 import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from schgen import Sch, sym, MOS_T
+from schgen import Sch, sym
 # unit U (pfet, W=4 L=6, 24 um2): sigma(VT) 1.2 mV, gm/Id about 26/V, so about 3.1% a unit; a segment
 # boundary (8 U against 7 U) has sigma(DNL) about 0.12 LSB. Its gate-to-drain transcapacitance (about
 # 4 pF/A of gm, a right-half-plane zero near 60 kHz in the follower loop) is what limits the loop's speed.
@@ -12,23 +12,15 @@ ports = [('vdd','inout'),('vss','inout'),('iref','inout')] + [(f'd{i}','in') for
 kinds = {'in':'ipin','out':'opin','inout':'iopin'}
 for nm,d in ports: s.pin(kinds[d], nm)
 n = 1
-def dev(typ, W, L, d, g, src, b, reason=None, name=None):
+def dev(typ, W, L, d, g, src, b, reason=None, name=None, mult=1):
     global n
-    nm = name or f'M{n}'
-    if typ == 'nl':
-        # low-Vt nfet, placed and labelled as schgen places the others
-        x, y = s._pos()
-        s.items.append(MOS_T.format(m='nfet_01v8_lvt', x=x, y=y, name=nm, W=W, L=L))
-        s.label(x+20, y-30, d); s.label(x-20, y, g); s.label(x+20, y+30, src); s.label(x+20, y, b)
-        s._reason(x, y, reason)
-    else:
-        s.mos(typ, nm, W, L, d, g, src, b, reason)
+    s.mos(typ, name or f'M{n}', W, L, d, g, src, b, reason, mult)
     n += 1
 def g4(x): return float('%.4g' % x)
-# unit U = pfet W=WU L=LU at 62.5 pA (1 LSB); every weight is a parallel count of U, all gates on g
+# unit U = pfet W=WU L=LU at 62.5 pA (1 LSB); every weight is a count of U in parallel, all gates on g,
+# written as one device of mult = count (the kit's multiplier: each U keeps its W, L and junctions)
 def units(count, drain, reason):
-    for k in range(count):
-        dev('p', WU, LU, drain, 'g', 'vdd', 'vdd', reason if k == 0 else None)
+    dev('p', WU, LU, drain, 'g', 'vdd', 'vdd', reason, mult=count)
 def half(tag, drain, reason):
     # half LSB: two U in series (an error of a few pA does no harm here)
     dev('p', WU, LU, f'{tag}m', 'g', 'vdd', 'vdd', reason)
@@ -36,12 +28,12 @@ def half(tag, drain, reason):
 def casc(nd, drain, src, reason, name=None):
     # low-Vt cascode, W=WC per U, gate on g: its Vsg sits about 0.3 V under that of U
     dev('pl', g4(WC*nd), LC, drain, 'g', src, 'vdd', reason, name)
-# reference: 80 U straight into X (no cascode: its pole would sit inside the follower loop)
-units(80, 'xa', f'reference, 80 x U (W={WU} L={LU}): 5 nA = 80 LSB; its drain X closes the loop through the follower')
+# reference: 80 U straight into X, the iref pin (no cascode: its pole would sit inside the follower loop)
+units(80, 'iref', f'reference, 80 U in parallel (mult=80, each W={WU} L={LU}): 5 nA = 80 LSB; its drain X (pin iref) closes the loop through the follower')
 s.newrow()
 # fixed part 47.5 LSB, always on, through its cascode into out
 casc(47, 'out', 'fs', 'fixed-part cascode, same density, drain on out', name='MFC')
-units(47, 'fs', 'fixed 47 LSB: 47 x U')
+units(47, 'fs', 'fixed 47 LSB: 47 U in parallel (mult=47)')
 s.newrow()
 half('fh', 'fs', 'fixed half LSB: two U in series')
 s.newrow()
@@ -50,9 +42,9 @@ s.newrow()
 # 7 LSB instead of 32 against 31)
 br = [('c', 0, 'cal', 'caln', 'cal branch, half LSB: steered off while cal = 1'),
       ('b0', 1, 'd0n', 'd0', 'bit 0: one U'),
-      ('b1', 2, 'd1n', 'd1', 'bit 1: 2 x U'),
-      ('b2', 4, 'd2n', 'd2', 'bit 2: 4 x U')] + \
-     [(f's{k}', 8, f't{k}n', f't{k}', f'segment {k} of 7: 8 x U, on from code {8*k}') for k in range(1, 8)]
+      ('b1', 2, 'd1n', 'd1', 'bit 1: 2 U in parallel (mult=2)'),
+      ('b2', 4, 'd2n', 'd2', 'bit 2: 4 U in parallel (mult=4)')] + \
+     [(f's{k}', 8, f't{k}n', f't{k}', f'segment {k} of 7: 8 U in parallel (mult=8), on from code {8*k}') for k in range(1, 8)]
 for tag, par, gon, goff, reason in br:
     casc(par if par else 0.5, f'{tag}w', f'{tag}s', 'branch cascode, same density: U drain held on and off')
     dev('p', 0.42, 0.15, 'out', gon, f'{tag}w', 'vdd', 'steering switch to out, minimum size')
@@ -98,9 +90,6 @@ inv('t4n', 't4')
 s.newrow()
 # follower: the reference drain X drives g through an nfet source follower (strong pull-up) on a
 # vn4 sink; a pfet follower, off by one Vgs in steady state, pulls g down only at start-up
-s.items.append(f"C {{ammeter.sym}} 140 -400 0 0 {{name=Vref savecurrent=false}}\n")
-s.label(140, -430, 'xa'); s.label(140, -370, 'iref')
-s.text(80, -355, 'reference current probe, 0 V (a wire in layout): the loop-gain bench injects here')
 dev('nl', 40, 0.5, 'vdd', 'iref', 'g', 'vss', 'gate-line follower, low-Vt nfet in weak inversion: g = X - Vgs, sources hard; g pole near 150 kHz on 8.5 pF', name='MN')
 dev('n', 1, 16, 'g', 'vn4', 'vss', 'vss', 'follower sink, vn4 unit W=1 L=16: 200 nA, the cell\'s only bias current', name='MB')
 dev('pl', 4, 0.5, 'vss', 'iref', 'g', 'vdd', 'start-up pull-down, low-Vt: reverse-biased by Vgs of MN once settled, holds g near X + Vt while X is low', name='MP')

@@ -1,9 +1,9 @@
-"""Emit an xschem leaf schematic from a device list ."""
+"""Emit an xschem leaf schematic from a device list."""
 MOS_T = """C {{sky130_fd_pr/{m}.sym}} {x} {y} 0 0 {{name={name}
 W={W}
 L={L}
 nf=1
-mult=1
+mult={mult}
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -38,11 +38,14 @@ class Sch:
         s.items.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{s.lab} sig_type=std_logic lab={net}}}\n")
     def text(s, x, y, t):
         s.items.append(f"T {{{t}}} {x} {y} 0 0 0.2 0.2 {{}}\n")
-    def mos(s, typ, name, W, L, d, g, src, b, reason=None):
+    def mos(s, typ, name, W, L, d, g, src, b, reason=None, mult=1):
+        # mult: identical units in parallel, netlisted by the kit's symbol as mult=N m=N. Each unit keeps
+        # its W (the kit's corner shift of Vth is a function of the instance's W) and its junctions, and
+        # the kit draws the device's mismatch as slope/sqrt(W*L*mult), the sigma of the mean of N units
         x, y = s._pos()
-        m = {'n':'nfet_01v8','p':'pfet_01v8','pl':'pfet_01v8_lvt'}[typ]
-        s.items.append(MOS_T.format(m=m, x=x, y=y, name=name, W=W, L=L))
-        if typ=='n': pd_, ps_ = (x+20, y-30), (x+20, y+30)
+        m = {'n':'nfet_01v8','p':'pfet_01v8','pl':'pfet_01v8_lvt','nl':'nfet_01v8_lvt'}[typ]
+        s.items.append(MOS_T.format(m=m, x=x, y=y, name=name, W=W, L=L, mult=mult))
+        if typ in ('n', 'nl'): pd_, ps_ = (x+20, y-30), (x+20, y+30)
         else:        pd_, ps_ = (x+20, y+30), (x+20, y-30)
         s.label(*pd_, d); s.label(x-20, y, g); s.label(*ps_, src); s.label(x+20, y, b)
         s._reason(x, y, reason)

@@ -99,6 +99,7 @@ under $PDK_ROOT, and the sign-off command):
 | make flow | the calibration logic through the stock OpenROAD flow, timed at slow and fast |
 | make reset | the logic's reset test in Icarus, RTL and gates |
 | make crossings | the blocks' shortest benches at corners beyond sign-off's (benches/crossings.toml), recorded in runs/ |
+| make points | the intercept bench read at every 1 dB over its 30 draws at each corner, against the same draws read every 5 dB as the bench reads them, recorded in runs/intercept-points.txt |
 | make plots | the datasheet's curves from the last sign-off run |
 
 The sign-off command, `signoff`, is a tool the project needs; it is not part of the project.
@@ -115,7 +116,7 @@ everything that failed is on the pending list.
 | tb/ | the logic's bench around the model (d_cosim), its Icarus reset test |
 | model/ | the Verilog-A model, its fit and model bench, the sweep and the yield |
 | flow/ | the stock OpenROAD flow script of the logic, its constraints and timing |
-| benches/ | ngspice decks and benches/channel.tcl, which writes the decks of the channel benches |
+| benches/ | ngspice decks, one a bench (the trim search in search.inc, shared by the channel's decks); benches/channel.tcl for the three channel benches that need more than one deck or a loop cut open, and benches/dac_loop.tcl for the DAC's loop |
 | measure/ | Tcl measurements: law fit, conformity, intercept, settling, start-up, transfer |
 | tests/ | tcltest suites, their inputs (cases/) and the deliberate test bugs (faults/) |
 | signoff/ | the locked limits, the configuration and the pending list |

@@ -429,9 +429,39 @@ scripts' schematics (runs/schematics-netlists.txt, no difference in the end):
   least-squares line over the grid subtracted, so slope and i0 stay the fitted line's.
 - In the yield run the model bench failed on 1 of 90 mismatch draws (ss_cold, draw 30): its
   comparator deck's operating point fell back to a transient op, which the bench refuses rather
-  than read. Not fixed: the yield leaves that draw out of the parameters' spread and says so
-  (runs/yield.txt), and the deck needs an operating point that converges on every draw
-  (signoff/pending, model_draw_convergence).
+  than read. Cause: an operating point of the comparator with its probe a few pA from the trip,
+  where its three inverters sit at full gain together: dynamic gmin, true gmin and source stepping
+  all fail. Any op of the threshold's bisection or of the trim search can land there. After the
+  DAC's units were merged (above) the same bench, run again on ss_cold's 30 draws, passed draw 30
+  and failed draw 6 instead: the bisection's sixth op, at -81.5 pA of probe, about 6 pA under the
+  trip that the fixed bench finds there.
+- Fix: the trim search and the bisection each run in one transient (model/decks.tcl, sar_lines)
+  from an operating point where the comparator is far from its trip (code 0; probe 2 nA under the
+  span): each trial is held (100 us, 150 us) and decided by the comparator's output sampled at its
+  end, as the logic does; the fit replays both from the samples (fit::code_search, fit::bisect)
+  and stops unless the codes and probe levels that ran are the replay's. The law from 10 nA to
+  10 uA is held in one transient too (its levels each read at the end of their hold), below 10 nA
+  it stays a DC sweep. Run on ss_cold's 30 draws, old bench against new on the same draws and
+  circuit (scratch runs, `signoff sim signoff/euplo.toml model --corner ss_cold --samples 30`): the
+  new one converges on all 30, the old one on 29; on those 29 the search's codes are the same,
+  err_db moves by at most 5e-5 dB, fit_db by 6e-6 dB, slope by 0.001 nA/decade, ith by 12 pA,
+  cmp_swing by 0.0009 and tau_cmp by at most 0.034 us (0.7 %, draw 24, a trial near the trip
+  decided the other way); every held law level reads within 0.71 pA of its DC point. At tt
+  without mismatch the bench takes 36.0 s of user time against 50.4 s. make yield, run again with
+  it, has all 90 draws (runs/yield.txt).
+- The first transient bisection read the last interval's low end at the instant of its last
+  decision, before the bit had moved, so the delay's step started one bisection step high wherever
+  the last trial was decided high, and tau_cmp read 0.9 % short (ss_cold draw 2, before the merge).
+  Found by comparing with the operating-point bisection draw by draw. Fix: read 0.5 us after the
+  decision.
+- Over 2 us steps the trapezoidal rule rang on the channel's stiff nodes after the comparator
+  flipped (0.5 nA from point to point), and a held code read 142 pA off its operating point. Fix:
+  Gear's method in the held transients.
+- Folding the loop's step and the comparator's delay into the law's and the bisection's transients,
+  with flat PWL sources whose corners held the time step to 0.1 us and 10 ns there, cost more
+  Newton iterations than the two operating points it saved (13.5k against 11.7k for the law deck):
+  each corner is a breakpoint, after which ngspice restarts with a short first-order step. Kept
+  apart.
 
 ## Sign-off configuration
 
@@ -439,3 +469,90 @@ scripts' schematics (runs/schematics-netlists.txt, no difference in the end):
   wants the files that record them, reported an error on that item (CI on 9aec9bb, where the item
   was pending, so CI stayed green). Fix: the key names doc/design-notes.md and the second's and
   fourth's sign-off records.
+
+## Parallel units as one device (euplo_dac, euplo_bias)
+
+Every set of identical parallel units of the two typed-out cells is now one device, and every set
+of identical parallel stacks one stack: the DAC went from 288 transistors to 110 and the bias cell
+from 202 to 58 (plus its two capacitors and resistor), for the channel's cold operating points.
+- Written first as devices of W = count x unit W and nf = count, the bias cell's r50 / r5 read
+  9.9997 at tt but 10.091 at ss_cold and 9.917 at ff_hot (row 9.97 to 10.03), cal50 2.7 % off at
+  ss_cold, and dacref 4.60 nA against 4.82. Cause: the kit's combined models shift Vth at a corner
+  by a term scaled with the instance's W, (0.028*7/w + 0.972) for pfet_01v8 and (0.035*7/w + 0.965)
+  for nfet_01v8 (whose mismatch term sits inside it too), and that w is the total width: ten units
+  of W=1.6 in one device got the shift of a W=16 device, the single unit that of a narrow one.
+  The model bins were not the cause: under ngbehavior=hsa ngspice picks them by W/nf. Fix: each
+  group keeps the unit's W and L and takes the kit symbol's multiplier, mult = count (netlisted
+  mult=N m=N), so the corner shift and the junctions are the units', and the kit's mismatch of
+  slope/sqrt(W*L*mult) is the sigma of the mean of N separate units (80 separate W=4 L=6 units
+  against one device of mult=80 over 30 seeds: 0.401 % and 0.399 %). Every DC figure of the bias,
+  dac and dac_loop benches then agrees with the separate units at tt, ss_cold and ff_hot (r50 / r5
+  10.000 at all three, cal50 and dacref to the printed digit).
+- The DAC's 30 fixed-seed draws read worse after the merge: worst DNL 0.420, 0.429 and 0.385 LSB at
+  tt, ss_cold and ff_hot against 0.341, 0.348 and 0.312 (row 0.5). Cause: a merged group draws one
+  number where its units drew N, so the same seeds give other draws; the spread is the same within
+  what 30 draws resolve (sigma of the extremes 0.168 against 0.161 LSB at tt). Not changed; the row
+  is met with less margin than before.
+- The DAC's 0 V reference probe Vref (an ideal source in a leaf, which LVS of a drawn cell refuses)
+  is gone, X and the pin iref are one net, and the loop's phase margin comes from a command bench
+  (benches/dac_loop.tcl) that puts the probe back in a copy of the cell and repeats the double
+  injection: 63.5, 64.8 and 62.8 deg at tt, ss_cold and ff_hot, as before. The same bench also cuts
+  the gates on X, as the channel's stability bench does, which reads about 2 deg less (61.5, 62.7,
+  60.8). Cause: the dummy of the follower MN loads X with MN's whole gate capacitance, which the
+  follower bootstraps in the closed loop (without that dummy the cut reads 63.0 deg at tt).
+- After the merge the DAC bench still took 75 s at tt, 60 s of it in its two transients. Cause: the
+  deck held three copies of the cell (the one under test, the settling copy and the supply-ramp
+  copy), and every analysis simulated all three. Fix: the settling and the supply ramp are their
+  own decks (benches/dac_step.sp, benches/dac_ramp.sp), each with the one copy it measures, and
+  the compliance runs solve only the two ends of their range; the three decks take 4 s each. The
+  settling figures first moved with the smaller circuit's time steps (dac_ramp_settle 49.20 us
+  against 49.33 at ss_cold, dac_step 10.83 us against 10.86 at ff_hot). Cause: the ramp's figure
+  is the last time point outside 1/4 LSB, resolved to the 0.2 us largest step, and both readings
+  lie 0.13 us from the value at 0.05 us. Fix: the ramp deck takes 0.05 us steps; at that step the
+  separate deck reads 49.46 us and the former combined deck 49.44 us at ss_cold (the latter a
+  scratch run of the former deck without its probe section), 6.6 s of CPU a corner.
+
+## CI time
+
+CI took 14,883 s of user and 169 s of system time on a clean clone (38 minutes on 8 cores), which
+on 2 cores is past CI's two hours. About 11,600 s of it was the intercept bench: 90 draws at about
+130 s, each draw 70 operating points (two sweeps of 31 points, six trials, two more).
+
+- Cause, from `rusage` in scratch copies of the intercept deck at tt: under sign-off's ngspice init
+  (ngbehavior=hsa) every DC point and every `op` starts cold; ngspice's direct Newton fails from the
+  cold start at every code and current, and dynamic gmin stepping then takes 1,100 to 1,800
+  iterations (one op: 1,171 iterations, 1.3 s, 0.83 s of it loading 3,483 equations). Each
+  `alterparam` with `reset` of the search parsed the deck again (0.75 to 1.4 s). No option tried
+  brought the iterations down for good: itl1, gminfactor, gminsteps, noopiter, rshunt, gshunt,
+  abstol, reltol and vntol moved them by -20 to +40 %; itl2 = 10 saved a quarter on one draw, but
+  itl2 = 5 took 500,000 iterations, so none is kept. With the exact solution as .nodeset the same
+  op converges in 7 iterations, but a nodeset from 10 nA does not help at 100 nA, so a sweep cannot
+  carry one point to the next.
+- Fix, in three parts. The DAC and the bias cell have their parallel units as devices of mult = N
+  (above): 1,774 equations instead of 3,483. The decks set the trim code with `alter` of the code
+  sources, with no `reset`. The two law sweeps of the intercept bench are read every 5 dB (7
+  points from 10 nA to 10 uA) and measure/intercept.tcl fills the 1 dB grid from them by a
+  not-a-knot cubic spline in log10(Iin) (law::fill) before the least-squares fit: 22 operating
+  points a draw. The fit stays the specification's, least squares over the 10-a-decade grid.
+- The spline first: fitting the coarser points as they are, without the fill, moved the intercept
+  by -0.013 dB at 16 points and -0.054 dB at 7 (two draws at tt, 1 dB sweeps subsampled), because
+  the bend at 10 uA then weighs more in the fit; a natural spline left -0.006 dB at 7 points, the
+  not-a-knot spline -0.0026 dB.
+- Checked on the same draws: `make points` runs the intercept bench with 1 dB sweeps on the 30
+  draws of each corner and reads each draw both ways, the 1 dB points as they are and every 5th
+  of them filled by the spline (runs/intercept-points.txt, schematic cells with the extracted
+  core). The two differ by at most 0.0028 dB at tt, 0.0026 dB at ss_cold and 0.0040 dB at ff_hot,
+  before and after calibration, within the 0.01 dB allowed; the 5 dB reading is 0.0023 to 0.0040 dB
+  lower throughout, the spline's error on the bend at 10 uA.
+- The channel's benches as plain decks (benches/intercept.sp, conformity.sp, slope_tc.sp,
+  startup.sp, transfer.sp, oppoint.sp, dcstate.sp and the bad-input decks), each run once at tt
+  against the decks that benches/channel.tcl wrote before, same circuit: every figure the same
+  (conformity 0.380821 dB, code 36, slope 200.46 nA/decade; slope_tc -0.0654 and -0.1484 %;
+  start-up 107.632 against 107.619 us; intercept within 4e-7 dB on two draws). Three slips on the
+  way: a vector of the const plot that the search sets must be made before the first analysis,
+  or `let` puts it into the analysis' plot, where the next analysis loses it; the decks read the
+  gain path's currents from @m device currents, whose signs run drain to source, where the
+  written decks had read ammeters; and the bias cell's cascodes lost their generated names when
+  its units were merged, so they are named in xschem/gen/euplo_bias.py (MOCAL, MO5, MO50).
+- The stability bench ran one deck per loop and current; it runs one per loop with both currents
+  (the loop cut open the same way), 10 decks instead of 20, same phase margins (53.43 deg at tt).
