@@ -24,6 +24,7 @@ echo "b_default_v = $&vb"
 
 * from the pair-off state
 option method=gear
+option klu
 tran 0.2u 400u
 meas tran out find i(vadc) at=400u
 meas tran vb find v(xdut.xcore.xref.b) at=400u

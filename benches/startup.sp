@@ -28,6 +28,7 @@ let final_na = final * 1e9
 echo "final_na = $&final_na"
 echo "$&final" > final.txt
 option method=gear
+option klu
 tran 0.2u 300u
 wrdata startup.dat i(vadc)
 .endc

@@ -139,12 +139,11 @@ Records made outside CI with the model, each with its commands:
 
 | record | result | run |
 |---|---|---|
-| calibration yield, 500 model draws a corner, each parameter's spread from 30 transistor draws | 500 of 500 within +/-0.5 dB at every corner; error -0.440 to +0.305 dB with the parameters' covariance, -0.466 to +0.347 dB with independent sigmas | runs/yield.txt (`make yield`) |
+| calibration yield, 500 model draws a corner, each parameter's spread from 30 transistor draws | 500 of 500 within +/-0.5 dB at every corner; error -0.435 to +0.309 dB with the parameters' covariance, -0.428 to +0.328 dB with independent sigmas | runs/yield.txt (`make yield`) |
 | full conformity sweep, 1 nA to 30 uA at 50 points a decade | worst over 10 nA to 10 uA: +0.387 / -0.048 dB (tt), +0.356 / -0.093 (ss_cold), +0.483 / -0.049 (ff_hot), +0.378 / -0.063 (tt, 35 C), +0.405 / -0.046 (tt, 50 C); below 10 nA the output floors at zero and the error rises to +7 dB at 1 nA | runs/conformity-sweep.txt (`make sweep`) |
 | conformity over 30 transistor draws at tt | -0.26 to +0.85 dB | runs/conformity-draws.txt |
 
-In the yield one ss_cold draw of the 30 is left out of the spread, because its model bench failed
-to find an operating point (signoff/pending). The core alone (`signoff run
+The yield takes each parameter's spread from all 30 transistor draws at each corner. The core alone (`signoff run
 signoff/euplo_core.toml`, runs/signoff-euplo_core.txt) passes DRC in Magic and in the kit's
 KLayout deck, LVS against its schematic, and its law: IS1/IS2 against log10(Iin/Ib2) within -0.15
 to +0.38 dB of the fitted line over the three corners. It measures 235 x 484 um (0.114 mm2).

@@ -441,14 +441,20 @@ scripts' schematics (runs/schematics-netlists.txt, no difference in the end):
   end, as the logic does; the fit replays both from the samples (fit::code_search, fit::bisect)
   and stops unless the codes and probe levels that ran are the replay's. The law from 10 nA to
   10 uA is held in one transient too (its levels each read at the end of their hold), below 10 nA
-  it stays a DC sweep. Run on ss_cold's 30 draws, old bench against new on the same draws and
-  circuit (scratch runs, `signoff sim signoff/euplo.toml model --corner ss_cold --samples 30`): the
-  new one converges on all 30, the old one on 29; on those 29 the search's codes are the same,
-  err_db moves by at most 5e-5 dB, fit_db by 6e-6 dB, slope by 0.001 nA/decade, ith by 12 pA,
-  cmp_swing by 0.0009 and tau_cmp by at most 0.034 us (0.7 %, draw 24, a trial near the trip
-  decided the other way); every held law level reads within 0.71 pA of its DC point. At tt
-  without mismatch the bench takes 36.0 s of user time against 50.4 s. make yield, run again with
-  it, has all 90 draws (runs/yield.txt).
+  it stays a DC sweep. Old bench against new on the same draws and circuit, at ss_cold and ff_hot
+  (`signoff sim signoff/euplo.toml model --corner C --samples 30`, the new bench's runs those of
+  make yield): the new one converges on all 60, the old one on 59; on those the search's codes are
+  the same, err_db moves by at most 5e-5 dB, fit_db by 2e-6 dB, slope by 0.001 nA/decade, ith by
+  12 pA, cmp_swing by 0.0015 and tau_cmp by at most 0.034 us (0.7 %, ss_cold draw 24, a trial
+  near the trip decided the other way); at ss_cold every held law level reads within 0.71 pA of
+  its DC point (a first cut of the holds, 60 us and up). At tt without mismatch the bench takes
+  28.4 s of user time against 42.5 s. make yield, run again with it, has all 90 draws
+  (runs/yield.txt).
+- The first holds of the law, 150 us at 10 nA scaled with 1/I down to 60 us, passed tt and ss_cold
+  but stopped the bench at ff_hot on every draw: the level at 15.8 nA still moved 14 pA over its
+  last fifth, the bench's own limit being 10 pA. Cause: the loop rings at ff_hot, a period near
+  20 us falling by about 3 each half period, and the held levels were read within 2.6 pA of the
+  DC points all the same. Fix: holds of 200 us at 10 nA scaled down to 80 us.
 - The first transient bisection read the last interval's low end at the instant of its last
   decision, before the bit had moved, so the delay's step started one bisection step high wherever
   the last trial was decided high, and tau_cmp read 0.9 % short (ss_cold draw 2, before the merge).
