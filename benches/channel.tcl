@@ -186,7 +186,7 @@ switch -- $mode {
                 regsub "(?n)^(r\\w+) $from (\\w+) 1k$" $logic "b$from ${from}s 0 v = v($from) * v(vdd) / {vdd}\n\\1 ${from}s \\2 1k" logic
             }
             set text "[deck_start "Euplo calibration from a supply ramp, en $case"]${logic}ipd ph pd dc 10n\n"
-            append text ".control\nset num_threads=1\noption noinit\noption method=gear\noption klu\ntran 0.2u 340u\n"
+            append text ".control\nset num_threads=1\noption noinit\noption method=gear\ntran 0.2u 340u\n"
             foreach bit {0 1 2 3 4 5} { append text "meas tran d$bit find v(d$bit) at=335u\n" }
             dict set codes $case [code_of [simulate calsim_$case "$text.endc"]]
         }

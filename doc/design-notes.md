@@ -554,7 +554,8 @@ on 2 cores is past CI's two hours. About 11,600 s of it was the intercept bench:
   startup.sp, transfer.sp, oppoint.sp, dcstate.sp and the bad-input decks), each run once at tt
   against the decks that benches/channel.tcl wrote before, same circuit: every figure the same
   (conformity 0.380821 dB, code 36, slope 200.46 nA/decade; slope_tc -0.0654 and -0.1484 %;
-  start-up 107.632 against 107.619 us; intercept within 4e-7 dB on two draws). Three slips on the
+  start-up 107.632 against 107.619 us; intercept within 4e-7 dB on two draws) but the floating
+  pairs' headroom at 10 uA (below). Three slips on the
   way: a vector of the const plot that the search sets must be made before the first analysis,
   or `let` puts it into the analysis' plot, where the next analysis loses it; the decks read the
   gain path's currents from @m device currents, whose signs run drain to source, where the
@@ -562,3 +563,32 @@ on 2 cores is past CI's two hours. About 11,600 s of it was the intercept bench:
   its units were merged, so they are named in xschem/gen/euplo_bias.py (MOCAL, MO5, MO50).
 - The stability bench ran one deck per loop and current; it runs one per loop with both currents
   (the loop cut open the same way), 10 decks instead of 20, same phase margins (53.43 deg at tt).
+- The written oppoint deck set 10 uA with `alter` and then the code with `alterparam` and `reset`,
+  which restores every source to its netlist value: its floating-pair checks, meant for 10 uA,
+  ran at 10 nA (a scratch copy printing @ipd[dc] read 1e-8 there). The plain deck sets the code by
+  its sources and runs them at 10 uA: the input stage's M2 at code 0 has 7.8 mV over 4 UT at ff_hot
+  where the written deck printed 0.190 V, so row log_vds is met with 7.8 mV where the record said
+  0.115 V.
+- The plain start-up and pair-off decks first left out the `option klu` of the written decks; at
+  ff_hot the start-up then read 128.73 us against 128.07 with it (same circuit). Fix: the option
+  back in those two decks. The calibration-ramp deck stays without it: with KLU each of its six
+  runs took over 6 minutes against about 15 s, and its codes read the same without it (-13 to
+  +12 LSB, ff_hot worst, as the sign-off record before).
+- After the DAC's units were merged the start-up at ff_hot reads 128.1 us where it read 98.9 us
+  (row 200 us, met). The DAC alone is the same cell: on its supply-ramp bench at ff_hot the old and
+  merged netlists read 32.03 and 32.01 us, 5.1014 nA at 69 us both. The channel's start-up at
+  ff_hot passes through the reference stage's detector kicks between 70 and 130 us, and which kick
+  ends it turns on small differences: the old DAC in the plain deck read 128.6 us, the merged one
+  with the cells in another order 129.2 us, and only the old DAC in the written deck 98.9 us.
+  Left as it is; the start-up is redesigned with design review E1.
+- The merged devices draw one number where their units drew N, so the same seeds give other
+  draws of those cells, and of the unchanged core too, whose group ratios no longer repeat (the
+  spread of core_gain_pct moved). The spreads over 30 draws agree (sign-off run before and after, runs/signoff-euplo-20261224T2234Z.txt
+  against runs/signoff-euplo.txt): intercept sigma 0.093 / 0.098 / 0.080 dB at tt / ss_cold /
+  ff_hot against 0.078 to 0.105, core_gain_pct sigma 0.71 / 0.82 / 0.60 % against 0.62 / 0.75 /
+  0.51, out_ratio_pct 0.61 / 0.65 / 0.55 against 0.56 / 0.59 / 0.51, cal_ratio_pct 0.85 / 0.89 /
+  0.80 against 0.85 / 0.89 / 0.79. The worst draw moved with them: intercept -0.247 dB (ss_cold
+  draw 3) against -0.348 dB (ss_cold draw 20), codes 26 to 53 against 25 to 49, DAC DNL 0.429 LSB
+  against 0.348.
+- CI on a clean clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores): CI_FIGURES
+
