@@ -1,7 +1,7 @@
 Euplo intercept: law at code 32, trim search, law at the trimmed code, gain-path groups
 * DC throughout, as the intercept is defined. Each law sweep is read every STEP dB from 10 nA to
 * 10 uA; measure/intercept.tcl fills the 1 dB grid by a cubic spline through those points before
-* the fit (doc/design-notes.md, Intercept bench, has the points' agreement with the full sweep).
+* the fit (doc/design-notes.md, section CI time, has the points' agreement with the full sweep).
 
 .include ../netlist/euplo_afe.spice
 .include fixture.inc

@@ -30,7 +30,8 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Each log device's gate driven from its drain through a level-shift follower.
      - Bench ``oppoint``, row ``log_vds`` (Vds - 4 UT of every log device at 10 nA, codes 0 and
        32), every corner; ``slope_tc`` at ff_hot.
-     - Met at every corner (S): least margin 0.115 V (ff_hot), 55 values.
+     - Met at every corner (S): least margin 0.115 V among the log devices (ff_hot, Ib2 node,
+       code 32); with the floating pairs (R4) 7.8 mV.
    * - DR2
      - Moderate-inversion bend at 10 uA under-budgeted (about +1.3 dB).
      - High
@@ -57,7 +58,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Half-LSB offset while cal = 1; cascoded copies; budget against the bench's currents.
      - ``intercept`` prints ``residual_lsb``, ``cal_ratio_pct``, ``copy_ratio_pct``; bench
        ``bias``.
-     - Met (S): intercept_err within -0.35 to +0.13 dB over 90 draws; cal source sigma 0.79 to 0.89 %, copy 0.32 to 0.40 % over the draws.
+     - Met (S): intercept_err within -0.25 to +0.15 dB over 90 draws; cal source sigma 0.80 to 0.89 %, copy 0.26 to 0.32 % over the draws.
    * - DR6
      - The Ib2 node's settling and the matching spend each other.
      - High
@@ -84,7 +85,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - High
      - Start-up row with en low, Iin = 10 nA, 200 us.
      - Row ``startup`` at every corner.
-     - Met (S): 107.6 us at tt, 86.0 us at ss_cold, 98.9 us at ff_hot, with the reference stage's start-up detector (235 us at tt and over 300 us at ss_cold before it).
+     - Met (S): 107.2 us at tt, 86.0 us at ss_cold, 128.1 us at ff_hot, with the reference stage's start-up detector (235 us at tt and over 300 us at ss_cold before it).
    * - Second reading, case 1
      - No row checked the trim code that the logic really reaches: a slow Ib2 node leaves the
        logic at 15 where the DC search finds 18.
@@ -101,7 +102,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
        the comparator's copy NE sits in the core, feeds and pairs enlarged, the output mirror
        2 x (16 x 16 um); budget table in doc/design-notes.md.
      - Row ``intercept_err`` over 30 draws at every corner, extracted core; ``intercept_code``.
-     - Met (S): -0.35 to +0.13 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.25 to +0.15 dB over 30 draws at each corner, core extracted.
    * - R2
      - The DAC's reference takes about 1.3 ms to start: codes 63 and 48 where 32 is right.
      - High
@@ -114,14 +115,16 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - High
      - The photodiode node's operating voltage lowered.
      - Row ``startup`` at every corner.
-     - Met (S): 107.6 us worst (tt), with the reference stage's start-up detector (DR9).
+     - Met (S): 128.1 us worst (ff_hot), with the reference stage's start-up detector (DR9).
    * - R4
      - M1 of the input stage at 13 mV of Vds at 10 uA, ss_cold.
      - High
      - Floating pair as low-Vt pfets with their wells at their own sources; M3/M4 mirror on
        one nfet unit.
      - Row ``log_vds`` extended to M1 and M2 of both stages at 10 uA, every corner.
-     - Met at every corner (S): least margin 0.115 V (ff_hot), 55 values.
+     - Met at every corner (S): least margin 7.8 mV, the input stage's M2 at 10 uA, code 0,
+       ff_hot. The written deck of the first cut reset its source to 10 nA before these points,
+       so they first ran here with the plain deck (doc/design-notes.md, CI time).
    * - R5
      - The trim range sits off-centre in dB: the worst draw needs code 59.
      - Medium
@@ -156,34 +159,34 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - A line for R1 against R2 (both resistors interleaved in one array), kit terms by bin,
        sizes at 0 C.
      - Row ``intercept_err`` over 30 draws; the intercept bench prints each group's ratio.
-     - Met (S): -0.35 to +0.13 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.25 to +0.15 dB over 30 draws at each corner, core extracted.
    * - B5
      - A start-up current cannot settle the DAC reference; small units give 0.75 LSB of DNL
        sigma.
      - High
      - DAC units pfet W=4 L=6, MSBs as thermometer segments, follower on the gate line.
      - Row ``dac_dnl`` over 30 draws at every corner; ``calsim`` codes of R2.
-     - Met (S): -0.31 to +0.35 LSB over 180 values (30 draws, two codes, three corners).
+     - Met (S): -0.41 to +0.43 LSB over 180 values (30 draws, two codes, three corners).
    * - G1
      - ss_cold, 10 uA: the feed's Vsd 74 mV, e(10 uA) +1.79 dB, slope +3.7 %.
      - High
      - Feeds at Vsd >= Vdsat + 100 mV at 10 uA, ss_cold; low-Vt pair lowers A.
      - ``conformity`` and ``slope_tc`` at ss_cold; ``oppoint`` prints the pair's Vsd - 4 UT at
        10 uA.
-     - Met (S): log_vds holds the pair at 10 uA; conformity 0.37 dB at ss_cold; slope drift -0.15 %.
+     - Met (S): log_vds holds the pairs at 10 uA (7.8 mV least, input stage's M2 at ff_hot); conformity 0.37 dB at ss_cold; slope drift -0.15 %.
    * - G2
      - Output mirror and Ib4 copies at 8 to 16 um2: gain sigma 7.4 %.
      - High
      - Ib4 copies removed (Ib4 straight into ND, the comparator's copy NE in the core); output
        mirror 2 x (16 x 16 um) with cascodes.
      - Row ``intercept_err``, 30 draws, every corner; ``out_ratio_pct`` printed.
-     - Met (S): -0.35 to +0.13 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.25 to +0.15 dB over 30 draws at each corner, core extracted.
    * - G3
      - ss_cold sensitivities of the reference stage (M4r 4.45 %/mV).
      - High
      - Reference pair W=200 L=10, mirror and loop units 1500 um2 a group.
      - Row ``intercept_err`` at ss_cold.
-     - Met (S): -0.35 to +0.13 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.25 to +0.15 dB over 30 draws at each corner, core extracted.
    * - G4
      - ff_hot: the common source S at 19.4 mV moves the loop ratio.
      - Medium

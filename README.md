@@ -54,7 +54,7 @@ doc/datasheet.md has every row with its corner and source.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| intercept error after calibration, 30 draws | +/-0.5 dB | -0.348 dB | ss_cold, draw 20 | core | met |
+| intercept error after calibration, 30 draws | +/-0.5 dB | -0.247 dB | ss_cold, draw 3 | core | met |
 | log conformity, 10 nA to 10 uA | +/-1 dB | 0.482 dB | ff_hot | core | met |
 | slope change 0 to 70 C | +/-4 % | -0.433 % | ff_hot | core | met |
 | calibration done after enable | 200 us | 170 us | every corner | core | met |
@@ -63,15 +63,15 @@ doc/datasheet.md has every row with its corner and source.
 | model against transistors at 1 uA | +/-0.3 dB | 0.009 dB | ss_cold | model | met |
 | whole channel with its logic, tt and every corner | +/-1 dB | 0.381 dB, 0.482 dB | tt, ff_hot | core | met |
 | phase margin of every loop | 45 deg | 50.5 deg | ff_hot | core | met |
-| start-up from a supply ramp at 10 nA | 200 us | 107.6 us | tt | core | met |
+| start-up from a supply ramp at 10 nA | 200 us | 128.1 us | ff_hot | core | met |
 | logic bench, reset test | 0 | 0, 0 | | RTL, gates, model | met |
 | flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 7.64 ns, 0.144 ns | slow, fast | routed logic | met |
 | calibration from a supply ramp (own row) | 1 LSB | -13 LSB with en raised with the supply | ff_hot | core | missed, out of reach |
 
 Every other row of the project's own is met, among them the recovery from the reference stage's
-pair-off state, the log devices' headroom (0.115 V) and the trim DAC's rows. With the model,
-`make yield` finds 500 of 500 draws within +/-0.5 dB after calibration at each corner
-(runs/yield.txt) and `make sweep` records the full conformity sweep (runs/conformity-sweep.txt).
+pair-off state, the log devices' headroom (7.8 mV, the input stage's M2 at 10 uA, code 0, ff_hot)
+and the trim DAC's rows. With the model, `make yield` finds 500 of 500 draws within +/-0.5 dB after
+calibration at each corner (runs/yield.txt) and `make sweep` records the full conformity sweep (runs/conformity-sweep.txt).
 Outside CI, `make crossings` (runs/crossings-20261225T0037Z.txt, core extracted, run before the
 start-up detector was drawn) met every binding row it judges at the corners beyond sign-off's. The
 core alone (signoff/euplo_core.toml, runs/signoff-euplo_core.txt) passes DRC, LVS and its law row,

@@ -94,8 +94,8 @@ their schematics, which the sign-off command labels "on the schematic".
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| intercept error after calibration, 30 draws a corner | +/-0.5 dB | -0.348 dB (-0.348 to +0.132) | ss_cold, draw 20 | core | met |
-| intercept error before calibration, 30 draws a corner | printed | -0.84 to +0.37 dB | ss_cold | core | stretch |
+| intercept error after calibration, 30 draws a corner | +/-0.5 dB | -0.247 dB (-0.247 to +0.152) | ss_cold, draw 3 | core | met |
+| intercept error before calibration, 30 draws a corner | printed | -1.02 to +0.23 dB | ss_cold | core | stretch |
 | log conformity, 10 nA to 10 uA | +/-1 dB | 0.482 dB | ff_hot | core | met |
 | slope change, 0 to 70 C | +/-4 % | -0.433 % | ff_hot | core | met |
 | calibration done after enable | 200 us | 170.1 us | every corner | core, logic in d_cosim | met |
@@ -105,13 +105,13 @@ their schematics, which the sign-off command labels "on the schematic".
 | whole channel with its logic, tt | +/-1 dB | 0.381 dB | tt | core, logic in d_cosim | met |
 | whole channel with its logic, every corner | +/-1 dB | 0.482 dB | ff_hot | core, logic in d_cosim | met |
 | phase margin of every loop | 45 deg | 50.5 deg | ff_hot | core | met |
-| start-up from a supply ramp at 10 nA | 200 us | 107.6 us (86.0 ss_cold, 98.9 ff_hot) | tt | core | met |
+| start-up from a supply ramp at 10 nA | 200 us | 128.1 us (107.2 tt, 86.0 ss_cold) | ff_hot | core | met |
 | logic bench around the model | 0 failures | 0 | | RTL in Icarus, model | met |
 | reset test, unknown outputs | 0 | 0 (RTL and gates) | | RTL and gate netlist in Icarus | met |
 | flow: routing, antenna and DRC violations | 0 | 0 | | routed logic | met |
 | flow: setup slack, 5 % derate | 0 ns | 7.64 ns | ss_100C_1v60 | routed logic | met |
 | flow: hold slack, 5 % derate | 0 ns | 0.144 ns | ff_n40C_1v95 | routed logic | met |
-| intercept error after calibration, stretch | +/-0.25 dB | -0.348 dB, 3 of 90 draws outside | ss_cold | core | stretch, missed |
+| intercept error after calibration, stretch | +/-0.25 dB | -0.247 dB | ss_cold | core | stretch, met |
 | log conformity, stretch | +/-0.5 dB | 0.482 dB | ff_hot | core | stretch, met |
 
 The project's own rows, from the same run:
@@ -120,15 +120,15 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | logic's code against the DC trim search, correct code moved by 0 and +/-15 LSB | 1 LSB | 1 LSB | ss_cold, +15 | met |
 | calibration from a supply ramp, en 100 us late and en with the supply | 1 LSB | -13 LSB (en late: -1 LSB worst) | ff_hot, en with the supply | missed, out of reach |
-| final trim code of each draw | 1 to 62 | 25 to 49 | | met |
-| log devices' Vds and floating pairs' Vsd less 4 UT | 0 V | 0.115 V | ff_hot | met |
-| recovery from the reference stage's pair-off state, 400 us | +/-1 dB | 3e-7 dB | ff_hot | met |
+| final trim code of each draw | 1 to 62 | 26 to 53 | | met |
+| log devices' Vds and floating pairs' Vsd less 4 UT | 0 V | 7.8 mV (input stage's M2, 10 uA, code 0) | ff_hot | met |
+| recovery from the reference stage's pair-off state, 400 us | +/-1 dB | 1e-6 dB | ss_cold | met |
 | reference ratio N, bias cell alone | 9.97 to 10.03 | 10.000 | | met |
-| trim DAC DNL, 30 draws a corner | +/-0.5 LSB | 0.348 LSB | ss_cold | met |
-| trim DAC after a supply ramp, to 1/4 LSB | 60 us | 49.3 us | ss_cold | met |
+| trim DAC DNL, 30 draws a corner | +/-0.5 LSB | 0.429 LSB | ss_cold | met |
+| trim DAC after a supply ramp, to 1/4 LSB | 60 us | 49.5 us | ss_cold | met |
 | trim DAC follower's phase margin | 45 deg | 62.8 deg | ff_hot | met |
 | trim DAC's capacitance on the Ib2 node | 100 fF | 73.1 fF | ss_cold | met |
-| trim DAC 16-LSB step into the core's load, to 1/4 LSB | 12 us | 10.9 us | ff_hot | met |
+| trim DAC 16-LSB step into the core's load, to 1/4 LSB | 12 us | 10.8 us | ff_hot | met |
 | trim DAC supply current | 0.3 uA | 0.229 uA | ff_hot | met |
 | trim DAC off-branch leakage | 15 pA | 1.32 pA | ff_hot | met |
 
@@ -190,7 +190,7 @@ the transistor channel in each run (`make model`); the table is from the sign-of
 | ith, comparator threshold (nA) | 201.42 | 201.08 | 201.71 |
 | tau_cmp (us) | 1.09 | 5.18 | 0.20 |
 | n, vin (V) | 1.872, 0.536 | 1.859, 0.676 | 1.962, 0.333 |
-| tau_loop (us) | 3.97 | 4.26 | 5.03 |
+| tau_loop (us) | 3.97 | 4.26 | 5.00 |
 | idd (uA) | 8.36 | 8.12 | 8.65 |
 | model less transistors at 1 uA, code 32 and calibrated code (dB) | 0.003, 0.008 | 0.002, 0.009 | 0.005, 0.005 |
 | worst model less transistors, 10 nA to 10 uA (dB) | 0.012 | 0.010 | 0.035 |

@@ -590,5 +590,14 @@ on 2 cores is past CI's two hours. About 11,600 s of it was the intercept bench:
   0.80 against 0.85 / 0.89 / 0.79. The worst draw moved with them: intercept -0.247 dB (ss_cold
   draw 3) against -0.348 dB (ss_cold draw 20), codes 26 to 53 against 25 to 49, DAC DNL 0.429 LSB
   against 0.348.
-- CI on a clean clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores): CI_FIGURES
+- CI on a clean clone with an empty HOME (`/usr/bin/time -v bash .ci/run`, 8 cores), on commit
+  79041b4: 3,420 s of user and 82 s of system time, 3,502 s against 15,052 s before, in 10 min
+  32 s. The most expensive benches, each run timed by its run folder's files: intercept 1,990 s
+  (90 draws at about 22 s), slope_tc 295 s, dac_dnl 237 s, cal 208 s and stability 127 s.
+- Recorded attempts on CI's time: (1) ngspice's options alone, above: none kept, the best a
+  quarter off one draw; (2) the three parts above, first clean-clone run on 2508f2b: 3,297 s of
+  user and system time (make yield's last step ran beside it); (3) with KLU back in the start-up
+  and pair-off decks and the calibration-ramp deck without it, on 79041b4: 3,502 s, the figure
+  that stands (KLU in the calibration-ramp deck as well was stopped, its decks running over 6
+  minutes each).
 
