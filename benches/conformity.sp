@@ -1,5 +1,9 @@
 Euplo conformity: trim search, then the law at the trimmed code, 10 nA to 10 uA at 1 dB
 
+* Draw nfet mismatch with the kit's binned weak-inversion term (signoff/pending,
+* nfet_weak_inversion_mismatch), for the draws that make corners records. No effect without mismatch.
+.param sw_mm_vth0_sky130_fd_pr__nfet_01v8=7.4e-3
+
 .include ../netlist/euplo_afe.spice
 .include fixture.inc
 .include static.inc

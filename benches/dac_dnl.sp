@@ -2,6 +2,8 @@ euplo_dac: transfer and DNL, cell alone (the sampled part of the DAC bench)
 * Bench sources: 5 nA reference sink through 1 T (a cascoded copy), logic levels through 1 k with 2 ns edges,
 * vn4 from a W=1 L=16 nfet diode on 200 nA as the bias cell makes it. The DAC under test has its own supply
 * vdda, so that -i(vdda) is the cell's own current (follower included).
+* The draws keep sign-off's nfet mismatch term: the matched units are pfets, and the cell's nfets
+* (follower MN, sink MB) set the shared gate line, which moves every unit alike.
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 iref iref 0 5n

@@ -3,6 +3,11 @@ Euplo intercept: law at code 32, trim search, law at the trimmed code, gain-path
 * 10 uA; measure/intercept.tcl fills the 1 dB grid by a cubic spline through those points before
 * the fit (doc/design-notes.md, section CI time, has the points' agreement with the full sweep).
 
+* Draw nfet mismatch with the kit's binned weak-inversion term: sign-off's model set gives
+* nfet_01v8 one vth0 term of 3.356 mV*um, the binned cards about 7.4 in weak inversion (signoff/pending,
+* nfet_weak_inversion_mismatch). No effect without mismatch.
+.param sw_mm_vth0_sky130_fd_pr__nfet_01v8=7.4e-3
+
 .include ../netlist/euplo_afe.spice
 .include fixture.inc
 .include static.inc

@@ -5,8 +5,9 @@ The plan of Euplo was reviewed in rounds, by reading and hand calculation: DR1 t
 one case of a second reading of the benches, R1 to R5 on the first cut and B1 to B5 on the revised
 budgets (both in the specification's review), and G1 to G9 on the redesigned gain path (G1 to G8 by
 a fresh reader before sizing, with schematic runs of a snapshot of the cells; G9 found while
-speeding up the DC benches), and E1 to E5 in a third reading of the channel with its drawn core
-(the specification's review). This one table carries each finding with its failing case, its
+speeding up the DC benches), E1 to E5 in a third reading of the channel with its drawn core
+(the specification's review), and F1 to F3 by a fresh reader of the gain path's resizing for the
+binned cards' mismatch, with schematic runs of the resized cells. This one table carries each finding with its failing case, its
 severity, the fix, the test or run that covers it and where it stands.
 
 Where it stands names the run: **S** is the sign-off run ``signoff run signoff/euplo.toml``
@@ -250,9 +251,15 @@ alone); a scratch or ``signoff sim`` run is named where used.
        Vgs, W = L = 10 um, 10 nA). With the nfet term at 7.4e-3, 30 draws at tt read -0.435 to
        +0.298 dB after calibration.
      - High
-     - The benches' draws carry the binned cards' nfet term; the gain path sized to it.
-     - Row ``intercept_err`` over 30 draws at every corner with the raised term.
-     - Open: not built; on signoff/pending (e2_weak_inversion_draws).
+     - The benches' draws carry the binned cards' nfet term (intercept, conformity and model
+       decks). Three resizes of the gain path's units (doc/design-notes.md) each lost another row,
+       so the path stays as drawn.
+     - Rows ``intercept_err`` and ``intercept_code`` over 30 draws at every corner with the raised
+       term; the intercept bench's group sigmas; conformity draws in
+       ``runs/conformity-draws-binned.txt``.
+     - Partly met (S): intercept -0.36 to +0.26 dB; ``intercept_code`` missed by one draw of 90
+       (63, ss_cold draw 22), on signoff/pending with its three attempts. The term stays on
+       signoff/pending as a tool row (nfet_weak_inversion_mismatch).
    * - E3
      - en 60 us after the supply, as the datasheet asks, was never simulated: the first decision
        falls before the reference stage has settled.
@@ -276,6 +283,30 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - A smaller copy, or a shift fed from a fixed current.
      - Supply current at 10 uA, tt, at most 12 uA, beside the row at 10 nA.
      - Open: not built; on signoff/pending (e5_idd_full_light).
+   * - F1
+     - With the loop units at L=3 (first resize for E2) the normalizing loop's common source s
+       carries about 15 pF and only about 18 uS at 10 nA: phase margin 31 deg at ff_hot, 10 nA.
+     - High
+     - RZ, 700 um of 0.35 um high-po in series with the loop's 2 pF: 57 deg at ff_hot.
+     - Row ``stability`` (loop ``norm``), every corner.
+     - Closed: the resize was not kept (it lost row ``cal_code``); the loop as drawn reads
+       63 deg there.
+   * - F2
+     - With L=3 units g5in reads 2.5 us at ff_hot, calibration point, code 0 (25.5 pF, 441 nA),
+       past the 2 us of the architecture, and d1 1.9 us.
+     - Medium
+     - The resize was not kept: at tt the logic's code fell 3 LSB under the DC search.
+     - Row ``cal_code`` at every corner.
+     - Closed with the resize; ``cal_code`` met (S).
+   * - F3
+     - The comparator's second inverter tripped 85 mV from where the n follower conducts at
+       ff_hot, and the binned nfet term spreads the trip by about 62 mV: schematic draw 6 at ff_hot
+       calibrated 25 LSB off, and the extracted core's conformity draw 28 at ff_hot ended on 63.
+     - High
+     - M2N and M2D W=0.84, M2P W=0.42 (the n side twice the p side, the same gate area on g).
+     - Rows ``cal_code`` and ``intercept_err`` at every corner; conformity draws at ff_hot.
+     - Met (S): ``cal_code`` 0 / 1 / 0 LSB; the two draws calibrate to 2.7 LSB and code 26.
+
 
 Bad input at the typical corner
 -------------------------------

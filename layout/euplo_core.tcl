@@ -7,44 +7,40 @@
 #      each W/fingers wide; types as in mos_layers.
 # res: end end body. L is each segment's; the fingers are segments in series.
 # mim: top bottom.
-set devices(xin) {
-    M6[AB]    nfet     300  0.25 12 in   g6  vss vss
-    M6C       nfet     300  0.25 12 g6   g6  vss vss
-    M6S       nfet_lvt 40   0.5  4  vdd  in  g6  vss
-    M6F       nfet     1    16   1  g6   vn  m6f vss
-    M6FF      nfet     1    16   1  m6f  vn  vss vss
-    M7[AB]    nfet     300  0.25 12 ib2  g7  vss vss
-    M7C       nfet     300  0.25 12 g7   g7  vss vss
-    M7S       nfet_lvt 40   0.5  4  vdd  ib2 g7  vss
-    M7F       nfet     1    16   1  g7   vn  m7f vss
-    M7FF      nfet     1    16   1  m7f  vn  vss vss
-    M1        pfet_lvt 16   8    1  d1   g6  a   a
-    M2        pfet_lvt 16   8    1  g5   g7  b   b
-    R1        res      1.41 108  24 a    b   vss
+# a log device: two blocks on its node and one as its gate's diode, the level-shift follower
+# and its floor of two vn units in series
+proc log_device {name node gate floor W L fingers} {
+    join [list "$name\[AB\] nfet $W $L $fingers $node $gate vss vss" \
+        "${name}C nfet $W $L $fingers $gate $gate vss vss" \
+        "${name}S nfet_lvt 40 0.5 4 vdd $node $gate vss" \
+        "${name}F nfet 1 16 1 $gate vn $floor vss" \
+        "${name}FF nfet 1 16 1 $floor vn vss vss"] \n
+}
+
+# the stage mirror and loop diode on the loop's nfet unit, and the diode's cascode
+set unit {500 1 10}
+proc stage_units {} {
+    join [list "M3\[ABC\] nfet $::unit d1 d1 vss vss" "M4\[ABC\] nfet $::unit g5 d1 vss vss" \
+        "M5K nfet 20 0.5 2 b vnc b5 vss" "M5\[ABC\] nfet $::unit b5 g5 vss vss"] \n
+}
+
+# the floating pair, each pfet in a well at its source, and the resistor between their sources
+proc floating_pair {type W L fingers segment} {
+    join [list "M1 $type $W $L $fingers d1 g6 a a" "M2 $type $W $L $fingers g5 g7 b b" \
+        "R1 res 1.41 $segment 24 a b vss"] \n
+}
+
+set devices(xin) [join [list [log_device M6 in g6 m6f 300 0.25 12] [log_device M7 ib2 g7 m7f 300 0.25 12] \
+    [floating_pair pfet_lvt 16 8 1 108] {
     MKD       pfet     16   8    1  vpk  vpk vdd vdd
     MKN       nfet     1    16   1  vpk  vn  vss vss
     MKA[0123] pfet     16   8    1  a    vpk vdd vdd
     MKB[0123] pfet     16   8    1  b    vpk vdd vdd
-    M3[ABC]   nfet     500  1    10 d1   d1  vss vss
-    M4[ABC]   nfet     500  1    10 g5   d1  vss vss
-    M5K       nfet     20   0.5  2  b    vnc b5  vss
-    M5[ABC]   nfet     500  1    10 b5   g5  vss vss
-}
-# the feeds are drawn in two fingers each, for a common centroid
-set devices(xref) {
-    M6[AB]    nfet     450  0.5  18 in   g6  vss vss
-    M6C       nfet     450  0.5  18 g6   g6  vss vss
-    M6S       nfet_lvt 40   0.5  4  vdd  in  g6  vss
-    M6F       nfet     1    16   1  g6   vn  m6f vss
-    M6FF      nfet     1    16   1  m6f  vn  vss vss
-    M7[AB]    nfet     450  0.5  18 ib2  g7  vss vss
-    M7C       nfet     450  0.5  18 g7   g7  vss vss
-    M7S       nfet_lvt 40   0.5  4  vdd  ib2 g7  vss
-    M7F       nfet     1    16   1  g7   vn  m7f vss
-    M7FF      nfet     1    16   1  m7f  vn  vss vss
-    M1        pfet     200  10   10 d1   g6  a   a
-    M2        pfet     200  10   10 g5   g7  b   b
-    R1        res      1.41 107.02 24 a  b   vss
+} [stage_units]] \n]
+# the reference stage: segments 107.02 um, 0.9 % shorter than the input stage's, which centres the
+# slope over the corners; the feeds drawn in two fingers each, for a common centroid
+set devices(xref) [join [list [log_device M6 in g6 m6f 450 0.5 18] [log_device M7 ib2 g7 m7f 450 0.5 18] \
+    [floating_pair pfet 200 10 10 107.02] {
     MKD       pfet     30   15   1  vpk  vpk kd  vdd
     MKD2      pfet     30   15   1  kd   vpk vdd vdd
     MKN       nfet     1    16   1  vpk  vn  vss vss
@@ -52,34 +48,19 @@ set devices(xref) {
     MKA2      pfet     45   15   2  ka   vpk vdd vdd
     MKB       pfet     45   15   2  b    vpk kb  vdd
     MKB2      pfet     45   15   2  kb   vpk vdd vdd
-    M3[ABC]   nfet     500  1    10 d1   d1  vss vss
-    M4[ABC]   nfet     500  1    10 g5   d1  vss vss
-    M5K       nfet     20   0.5  2  b    vnc b5  vss
-    M5[ABC]   nfet     500  1    10 b5   g5  vss vss
+} [stage_units] {
     MDET      nfet     1    1    1  x    b   vss vss
     MPD       nfet     1    1    1  g5   x   vss vss
     MPU1      pfet     1    16   1  x    vss pu1 vdd
     MPU2      pfet     1    16   1  pu1  vss pu2 vdd
     MPU3      pfet     1    16   1  pu2  vss pu3 vdd
     MPU4      pfet     1    16   1  pu3  vss vdd vdd
-}
-set devices(core) {
-    NC[ABC]   nfet     500  1    10 nc      g5in    s   vss
-    ND[ABC]   nfet     500  1    10 nd      g5ref   s   vss
-    NE[ABC]   nfet     500  1    10 ne      g5ref   s   vss
-    MR[AB]    nfet     300  0.25 12 replica gr      vss vss
-    MRC       nfet     300  0.25 12 gr      gr      vss vss
-    MRS       nfet_lvt 40   0.5  4  vdd     replica gr  vss
-    MRF       nfet     1    16   1  gr      vn      mrf vss
-    MRFF      nfet     1    16   1  mrf     vn      vss vss
-    MD[AB]    nfet     300  0.25 12 dump    gd      vss vss
-    MDC       nfet     300  0.25 12 gd      gd      vss vss
-    MDS       nfet_lvt 40   0.5  4  vdd     dump    gd  vss
-    MDF       nfet     1    16   1  gd      vn      mdf vss
-    MDFF      nfet     1    16   1  mdf     vn      vss vss
+}] \n]
+set devices(core) [join [list "NC\[ABC\] nfet $unit nc g5in s vss" "ND\[ABC\] nfet $unit nd g5ref s vss" \
+    "NE\[ABC\] nfet $unit ne g5ref s vss" [log_device MR replica gr mrf 300 0.25 12] [log_device MD dump gd mdf 300 0.25 12] {
     CR50      mim      20   25   1  r50     vss
     CR5       mim      25   25   1  r5      vss
-}
+}] \n]
 
 # stage instances and the core nets on their ports; the ports in the schematic's order
 set stages {
@@ -570,27 +551,39 @@ proc ring_tie {net x1 x2 y} {
     lappend ::spine_taps [list $net m2 $::edge $y]
 }
 
+# An island's right edge, its first finger's x and its first row's y, inside its ring and
+# the given gap; sets the edge that its channels run on to their spines.
+proc island_frame {plan x0 y0 side gap} {
+    set inner [expr {$::ring_w + $gap}]
+    set x2 [expr {$x0 + [dict get $plan width] + 2 * $inner}]
+    set ::edge [expr {$side eq "right" ? $x2 + 0.3 : $x0 - 0.3}]
+    list $x2 [expr {$x0 + $inner}] [expr {$y0 + $inner}]
+}
+
+# Draw a tap bar across an island at y; returns the next row's y.
+proc tap_bar {x0 x2 y tap tcont gap} {
+    bar $x0 $y $x2 [expr {$y + $::ring_w}] $tap $tcont
+    expr {$y + $::ring_w + $gap}
+}
+
+# Pins and tracks of a row's two channels, moved by dx.
+proc row_tracks {dx a b} {
+    set apins [shifted [lindex $::channels $a] $dx]
+    set bpins [shifted [lindex $::channels $b] $dx]
+    list $apins [tracks $apins] $bpins [tracks $bpins]
+}
+
 # Each draw_* takes a plan and its lower left corner, sends its tracks toward the
 # spines on side (left or right), and returns its upper right corner.
 proc draw_mos {name plan x0 y0 side} {
     lassign [dict get $::mos_layers [dict get $plan type]] diff dcont tap tcont gate padgap
-    set inner [expr {$::ring_w + $::ring_gap}]
-    set x2 [expr {$x0 + [dict get $plan width] + 2 * $inner}]
-    set ::edge [expr {$side eq "right" ? $x2 + 0.3 : $x0 - 0.3}]
-    set dx [expr {$x0 + $inner}]
-    set y [expr {$y0 + $inner}]
+    lassign [island_frame $plan $x0 $y0 $side $::ring_gap] x2 dx y
     set tie ""
     foreach r [dict get $plan rows] {
         lassign $r gates diffusions fw sd gp
         # a tap bar between rows keeps every device near a tap
-        if {$tie ne ""} {
-            bar $x0 $y $x2 [expr {$y + $::ring_w}] $tap $tcont
-            set y [expr {$y + $::ring_w + $::ring_gap}]
-        }
-        set sdpins [shifted [lindex $::channels $sd] $dx]
-        set gpins [shifted [lindex $::channels $gp] $dx]
-        set sdtracks [tracks $sdpins]
-        set gtracks [tracks $gpins]
+        if {$tie ne ""} { set y [tap_bar $x0 $x2 $y $tap $tcont $::ring_gap] }
+        lassign [row_tracks $dx $sd $gp] sdpins sdtracks gpins gtracks
 
         # source and drain channel below, diffusion, gate channel above
         set ysd [expr {$y + ([track_count $sdtracks] - 1) * $::pitch}]
@@ -656,23 +649,13 @@ proc res_cell {w l} {
 }
 
 proc draw_res {name plan x0 y0 side} {
-    set inner [expr {$::ring_w + $::res_gap}]
     set w [dict get $plan w]
-    set x2 [expr {$x0 + [dict get $plan width] + 2 * $inner}]
-    set ::edge [expr {$side eq "right" ? $x2 + 0.3 : $x0 - 0.3}]
-    set dx [expr {$x0 + $inner}]
-    set y [expr {$y0 + $inner}]
+    lassign [island_frame $plan $x0 $y0 $side $::res_gap] x2 dx y
     set tie ""
     foreach r [dict get $plan rows] {
         lassign $r segments bottom top
-        if {$tie ne ""} {
-            bar $x0 $y $x2 [expr {$y + $::ring_w}] psd psc
-            set y [expr {$y + $::ring_w + $::res_gap}]
-        }
-        set bpins [shifted [lindex $::channels $bottom] $dx]
-        set tpins [shifted [lindex $::channels $top] $dx]
-        set btracks [tracks $bpins]
-        set ttracks [tracks $tpins]
+        if {$tie ne ""} { set y [tap_bar $x0 $x2 $y psd psc $::res_gap] }
+        lassign [row_tracks $dx $bottom $top] bpins btracks tpins ttracks
 
         # bottom channel, segments, top channel; a segment's ends sit 0.175 in
         set yb [expr {$y + ([track_count $btracks] - 1) * $::pitch}]

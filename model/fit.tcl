@@ -15,6 +15,9 @@ proc need {name} {
 }
 
 set header [need SIGNOFF_HEADER]
+# Draw nfet mismatch with the kit's binned weak-inversion term (signoff/pending,
+# nfet_weak_inversion_mismatch); no effect without mismatch
+set binned_nfet ".param sw_mm_vth0_sky130_fd_pr__nfet_01v8=7.4e-3"
 set netlist [need SIGNOFF_NETLIST]
 set dir [need SIGNOFF_DIR]
 set vdd [need SIGNOFF_VDD]
@@ -52,7 +55,7 @@ proc table {file args} {
 
 proc deck_top {title step sources} {
     global header netlist
-    join [list "* $title" ".include $header" ".include $netlist" [top_copy $step] [fixture_copy] \
+    join [list "* $title" ".include $header" $::binned_nfet ".include $netlist" [top_copy $step] [fixture_copy] \
         "iprobe 0 cmpp dc 0" $sources] \n
 }
 

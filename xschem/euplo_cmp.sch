@@ -32,10 +32,10 @@ minimum size (L 0.35 is the
 lvt minimum)} 780 -395 0 0 0.2 0.2 {}
 T {CW2: estimated
 wire load} 900 -255 0 0 0.2 0.2 {}
-T {M2P, M2N: inv1, minimum, to load g little;
-M2P twice the n width} 1200 -650 0 0 0.2 0.2 {}
-T {M2D: inv1 diode: trip near the
-input inverter's} 1200 -350 0 0 0.2 0.2 {}
+T {M2P, M2N: inv1, L 0.15, to load g little;
+M2N twice the p width: its trip sits inside
+the followers' dead zone under mismatch} 1200 -650 0 0 0.2 0.2 {}
+T {M2D: inv1 diode, as M2N} 1200 -350 0 0 0.2 0.2 {}
 T {CW3: estimated
 wire load} 1340 -425 0 0 0.2 0.2 {}
 T {M3P, M3N: inv2, minimum;
@@ -313,7 +313,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1180 -470 0 0 {name=M2N
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -327,7 +327,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1180 -380 0 0 {name=M2D
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -341,7 +341,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -560 0 0 {name=M2P
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1

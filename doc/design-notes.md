@@ -174,27 +174,34 @@ devices out of the path instead of only enlarging them:
 - Cascodes on vn4 (about 0.7 V) put NC, ND, NE and both M5 units at one drain voltage near 0.3 V,
   which leaves the output mirror its room at ss_cold.
 
-Gain-path budget. Sizes as drawn; sigma of each group's ratio at 0 C (n*UT = 31 mV), computed by
-hand from the kit's documented weak-inversion terms (nfet 7.8, pfet 6.5 mV*um/sqrt(WL),
-res_high_po 3.55 %*um/sqrt(WL)) and from the terms that the simulated models apply (nfet 3.36, pfet
-5.86 mV*um, res_high_po 2.06 %*um); the last column is the standard deviation of the ratio that the
-intercept bench prints for each group over its 30 draws (sign-off run of 2026-12-24 22:34 UTC, runs/signoff-euplo-20261224T2234Z.txt, core extracted).
+Gain-path budget on the binned cards' terms. Sizes as drawn; sigma of each group's ratio at 0 C
+(n*UT = 31 mV), computed by hand from the kit's binned weak-inversion terms (nfet 7.8, pfet 6.5
+mV*um/sqrt(WL), res_high_po 3.55 %*um/sqrt(WL)), beside the standard deviation of the ratio that the
+intercept bench prints for each group over its 30 draws. The draws carry the binned nfet term (7.4e-3
+in the benches, signoff/pending, nfet_weak_inversion_mismatch); sign-off run in
+runs/signoff-euplo.txt, core extracted.
 
-| group | sizes | sigma, kit terms | sigma, model terms | sigma seen over 30 draws (tt / ss_cold / ff_hot) |
-|---|---|---|---|---|
-| loop diodes and pair: M5in, M5ref, NC, ND | 3 units of nfet W=500 L=1 nf=10 each (1500 um2) | 1.30 % | 0.56 % | core_gain_pct 0.62 / 0.75 / 0.51 % (mean +0.9 / +0.3 / +1.2 %) (with the reference stage and R1/R2) |
-| reference stage's offset against its 78 mV swing | M6r/M7r nfet 2 x W=450 L=0.5; M1r/M2r pfet W=200 L=10; M3r/M4r 3 units each | 0.80 % (0.63 mV) | 0.40 % (0.32 mV) | inside core_gain_pct |
-| R1 against R2 | 24 segments of res_high_po_1p41, L=108 and L=107.02, interleaved | 0.08 % | 0.05 % | inside core_gain_pct |
-| output mirror PO/PO2 | pfet 2 x (W=16 L=16) a side, cascoded | 1.2 % (weak-inversion bound) | 1.1 % (bound) | out_ratio_pct 0.56 / 0.59 / 0.51 % |
-| comparator's copy NE against ND | 3 units each | 0.92 % | 0.40 % | copy_ratio_pct 0.35 / 0.39 / 0.31 % |
-| N: r50 against r5 (bias cell, 10 units against 1) | pfet unit 3 x (W=1.6 L=19) under a W=2 L=0.5 cascode | | | n_ratio_pct 0.49 / 0.52 / 0.46 % |
-| cal source against the bench's 50 nA | one unit | | | cal_ratio_pct 0.85 / 0.89 / 0.79 % |
+| group | sizes | sigma, binned terms | sigma seen over 30 draws (tt / ss_cold / ff_hot) |
+|---|---|---|---|
+| loop diodes: M5in, M5ref, NC, ND | 3 units of nfet W=500 L=1 nf=10 each (1500 um2) | 1.30 % | core_gain_pct 1.40 / 1.58 / 1.18 % (mean +1.4 / +0.8 / +1.6 %), with the two groups below |
+| reference stage's offset against its 78 mV swing | M6r/M7r nfet 2 x W=450 L=0.5; M1r/M2r pfet W=200 L=10; M3r/M4r 3 units each | 0.80 % (0.63 mV) | inside core_gain_pct |
+| R1 against R2 | 24 segments of res_high_po_1p41, L=108 and L=107.02, interleaved | 0.08 % | inside core_gain_pct |
+| output mirror PO/PO2 | pfet 2 x (W=16 L=16) a side, cascoded | 1.2 % (weak-inversion bound) | out_ratio_pct 0.61 / 0.65 / 0.55 % |
+| comparator's copy NE against ND | 3 units each | 0.92 % | copy_ratio_pct 0.64 / 0.70 / 0.56 % |
+| N: r50 against r5 (bias cell, 10 units against 1) | pfet unit 3 x (W=1.6 L=19) under a W=2 L=0.5 cascode | | n_ratio_pct 0.53 / 0.56 / 0.50 % |
+| cal source against the bench's 50 nA | nfet reference stack 4 x (W=1 L=16), ten copies, one pfet unit | | cal_ratio_pct 1.69 / 1.76 / 1.58 % |
+| slope, all of the above | | | 3.0 / 3.4 / 2.6 nA/decade (1.5 / 1.7 / 1.3 %) |
+| intercept after calibration | | | 0.154 / 0.176 / 0.137 dB (mean -0.01 / -0.09 / -0.03 dB) |
 
-By the kit's documented terms the path's sigma is about 2.2 %, three times the architecture's
-0.75 % budget; by the terms the models simulate it is about 1.4 % with the mirror's weak-inversion
-bound, and the draws show less because the output mirror runs in moderate inversion. The intercept
-row is met on the draws (see below); a silicon spread by the documented terms would be wider, and
-the loop and the copy are the groups to enlarge first (8000 um2 per loop device for 0.28 %).
+The intercept moves by 10 dB per unit of the path's gain (core gain, copy, output mirror) and by
+4.34 dB per unit of the cal source, so at ss_cold the draws' 0.176 dB splits into about 0.16 dB of
+core gain, 0.076 dB of cal source, 0.070 dB of copy and 0.065 dB of output mirror (root sum of
+squares 0.20 dB). The slope's own spread, 1.7 % at ss_cold, is mostly the core gain's and counts
+10 dB per unit at the intercept (0.17 dB), since calibration pins the output a decade above it. On
+the binned terms the path is about 2.2 %, three times the architecture's 0.75 %: the loop and the
+copy are the groups to enlarge, and enlarging them slowed the calibration (below). The cal source,
+a bias-cell nfet stack in moderate inversion (IC about 7, where the raised term overstates it),
+comes next.
 
 Recorded attempts on the intercept rows (intercept bench, 30 draws):
 
@@ -601,3 +608,72 @@ on 2 cores is past CI's two hours. About 11,600 s of it was the intercept bench:
   that stands (KLU in the calibration-ramp deck as well was stopped, its decks running over 6
   minutes each).
 
+
+## Weak-inversion mismatch of the kit's binned cards
+
+Sign-off's model set draws an nfet's mismatch as one vth0 term of 3.356 mV*um; the kit's binned
+cards add a voff term that rules weak inversion, about 7.4 in all. Every deck that draws mismatch
+now raises the term after the header (`.param sw_mm_vth0_sky130_fd_pr__nfet_01v8=7.4e-3`): the
+intercept and conformity decks and the model bench's decks. The DAC's draws keep sign-off's term:
+its matched units are pfets. signoff/pending keeps the reason (nfet_weak_inversion_mismatch).
+
+- The term takes effect, on the same seeds (`signoff sim signoff/euplo.toml intercept --samples
+  30`, against the sign-off run in CI before it): core_gain_pct sigma 1.40 / 1.58 / 1.18 % at tt /
+  ss_cold / ff_hot against 0.71 / 0.82 / 0.60, copy_ratio_pct 0.64 / 0.70 / 0.56 against 0.29 /
+  0.32 / 0.26, cal_ratio_pct 1.69 / 1.76 / 1.58 against 0.85 / 0.89 / 0.80, the intercept 0.154 /
+  0.176 / 0.150 dB against 0.093 / 0.098 / 0.080; out_ratio_pct and n_ratio_pct, both pfet groups,
+  do not move. The model bench at tt over 30 draws: sigma of ical 0.83 nA against 0.42
+  (runs/yield.txt), ith 1.30 against 0.59, slope 3.06 against 1.71 nA/decade.
+- With the term the intercept reads -0.420 to +0.263 dB after calibration (met) and -1.55 to +0.34
+  dB before, and ss_cold draw 22 ends on code 63: row intercept_code is missed by one draw of 90.
+- The comparator decided wrongly on some draws with the term: schematic draw 6 at ff_hot
+  calibrated 25 LSB off (+1.18 dB), and the extracted core's conformity draw 28 at ff_hot ended on
+  code 63 (-1.76 dB at 10 uA). Cause: the second inverter (M2N over its diode M2D, and M2P, all
+  L=0.15) tripped with g at 1.49 V at ff_hot, 85 mV under where the n follower conducts 1 nA, and
+  the raised term spreads g at the trip by about 62 mV (sigma); those draws decided only once the
+  follower sourced 5 to 19 nA. Fix: the inverter's n side twice as wide as its p side (M2N and
+  M2D W=0.84, M2P W=0.42, the gate area on g unchanged), which brings the trip into the followers'
+  dead zone: those two draws calibrate to 2.7 LSB and code 26, row cal_code holds at every corner
+  (0, 1 and 0 LSB at tt, ss_cold and ff_hot), and the worst intercept at ff_hot goes from -0.420 to
+  -0.363 dB. Tried first: M2 at L=0.5 as a copy of M1 (trip moved to +10.6 nA; ff_hot draws 1 to 6
+  ended 3 to 19 LSB low), M2 at L=1 and twice the width (11 to 24 LSB low), and M2 three times as
+  wide with the n side doubled (row cal_code missed by 5 LSB at ss_cold: the wider gates slow g).
+
+Recorded attempts on intercept_code with the raised term, each a resize of the gain path's nfet
+units (W=500 nf=10, three a group):
+
+1. Every unit (M3, M4, M5 of both stages, NC, ND, NE) at L=3, three times the area and under the
+   kit's 4 to 8 um bins, the reference segments at 106.4 um to re-centre the slope (extracted
+   core, 30 draws a corner): intercept -0.442 to +0.265 dB, codes 20 to 48 (met), core_gain sigma
+   1.04 / 1.19 / 0.86 %, copy 0.37 / 0.41 / 0.33 %. But row cal_code missed by 3 LSB at tt: the
+   logic's code 31 where the DC search gives 34, as the mirror node d1 (26.9 pF at ff_hot, 1.9 us)
+   and g5in (25.5 pF, 2.5 us, past the 2 us that the architecture gives each pole) no longer
+   settle within a bit period. The normalizing loop's margin also fell to 30.2 deg at ff_hot,
+   10 nA (the common source s carries about 15 pF of L=3 units against about 18 uS); a 700 um
+   0.35 um high-po resistor in series with its 2 pF gave a zero under that pole and 57.1 deg (87.5
+   um 35.2, 175 um 39.8, 350 um 47.7, 1400 um unstable at 10 uA). On the schematic a first run
+   left NC, ND and NE at L=1, because the core's netlist had been built before they changed: a
+   loop of unequal units read a mean of +0.14 dB. The loop units' 3 um fingers also broke LU.2
+   (116 Magic errors, taps more than 15 um away) until a tap strip split every run of fifteen,
+   and the core grew from 235 x 484 um to 519 x 484 um.
+2. The mirrors M3 and M4 back at L=1, the rest at L=3 (schematic): cal_code met at every corner,
+   but the intercept read -0.55 dB at ss_cold (sigma 0.186 dB): core_gain sigma 1.56 % against
+   1.13 with the mirrors at L=3.
+3. The mirrors at L=2 and the reference segments at 106.6 um (extracted): cal_code missed by
+   2 LSB at ss_cold with the code moved to 21 (it was met with 1 LSB there before), after the
+   schematic read -0.49 dB at ss_cold. The reference log devices at L=1 on top of attempt 1 read no
+   better (0.153 dB against 0.155 at ss_cold, schematic) and moved the slope up 0.9 %.
+
+Conformity over the same draws with the term (`signoff sim signoff/euplo.toml conformity --corner C
+--samples 30`, runs/conformity-draws-binned.txt): -0.46 to +1.20 dB at tt, -0.69 to +1.19 at ss_cold,
+-0.35 to +1.22 at ff_hot, seven draws of 90 over +1 dB (signoff/pending, conformity_draws_binned).
+The slope's spread (sigma 3.0 to 3.4 nA/decade) reaches 10 uA 23 dB above the calibration point.
+With attempt 1's units at L=3 the same draws read -0.41 to +0.78 dB at tt and -0.58 to +0.62 at
+ss_cold, and -1.76 dB at ff_hot on draw 28, the comparator's wrong decision (above), fixed since.
+
+Not kept: attempts 1 and 3 met intercept_code (3 on the schematic's draws at ss_cold) but lost row
+cal_code, and attempt 2 kept cal_code and lost intercept_err. The logic's code error reaches the
+intercept of a real calibration one for one (an LSB is 0.04 to 0.09 dB). The gain path stays at
+L=1, the core as drawn, and intercept_code stands on signoff/pending with its best figure: one of
+90 draws on code 63. Meeting it needs the loop and copy enlarged without slowing the trim path,
+which means more current in the stages (their poles scale with C/I) or a longer bit period.
