@@ -677,3 +677,7 @@ intercept of a real calibration one for one (an LSB is 0.04 to 0.09 dB). The gai
 L=1, the core as drawn, and intercept_code stands on signoff/pending with its best figure: one of
 90 draws on code 63. Meeting it needs the loop and copy enlarged without slowing the trim path,
 which means more current in the stages (their poles scale with C/I) or a longer bit period.
+- The first CI run after the layout script's tables were folded into procedures (log_device,
+  stage_units, floating_pair) failed: the planted layout slip's patch no longer applied, its
+  context being the old table. Fix: the patch made again against the new table (the same 99.02 um
+  segments); the drawn core is the same as before the fold (Magic's file and the extraction equal).
