@@ -59,7 +59,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Half-LSB offset while cal = 1; cascoded copies; budget against the bench's currents.
      - ``intercept`` prints ``residual_lsb``, ``cal_ratio_pct``, ``copy_ratio_pct``; bench
        ``bias``.
-     - Met (S): intercept_err within -0.25 to +0.15 dB over 90 draws; cal source sigma 0.80 to 0.89 %, copy 0.26 to 0.32 % over the draws.
+     - Met (S): intercept_err within -0.36 to +0.26 dB over 90 draws with the binned nfet term (E2); cal source sigma 1.58 to 1.76 %, copy 0.56 to 0.70 % over the draws.
    * - DR6
      - The Ib2 node's settling and the matching spend each other.
      - High
@@ -103,7 +103,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
        the comparator's copy NE sits in the core, feeds and pairs enlarged, the output mirror
        2 x (16 x 16 um); budget table in doc/design-notes.md.
      - Row ``intercept_err`` over 30 draws at every corner, extracted core; ``intercept_code``.
-     - Met (S): -0.25 to +0.15 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.36 to +0.26 dB over 30 draws at each corner, core extracted, with the binned nfet term (E2).
    * - R2
      - The DAC's reference takes about 1.3 ms to start: codes 63 and 48 where 32 is right.
      - High
@@ -131,7 +131,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Medium
      - The input stage's offset shrunk (feeds 4 x W=16 L=8, low-Vt pair W=16 L=8).
      - Row ``intercept_code`` (1 to 62) over 30 draws at every corner.
-     - Met (S): codes 27 to 45 (tt), 27 to 49 (ss_cold), 25 to 39 (ff_hot), after the slope was centred (DR3); the codes centre at 36, 38 and 32, the rest of the offset being the input stage's (doc/design-notes.md).
+     - Missed by one draw (S) since the draws carry the binned nfet term (E2): codes 26 to 60 (tt), 26 to 63 (ss_cold), 24 to 49 (ff_hot); with sign-off's term they were 27 to 45, 27 to 49 and 25 to 39. The codes centre at 36, 38 and 32, the rest of the offset being the input stage's (doc/design-notes.md). On signoff/pending.
    * - B1
      - Conformity had no line for random gain.
      - Medium
@@ -160,7 +160,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - A line for R1 against R2 (both resistors interleaved in one array), kit terms by bin,
        sizes at 0 C.
      - Row ``intercept_err`` over 30 draws; the intercept bench prints each group's ratio.
-     - Met (S): -0.25 to +0.15 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.36 to +0.26 dB over 30 draws at each corner, core extracted, with the binned nfet term (E2).
    * - B5
      - A start-up current cannot settle the DAC reference; small units give 0.75 LSB of DNL
        sigma.
@@ -181,13 +181,13 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - Ib4 copies removed (Ib4 straight into ND, the comparator's copy NE in the core); output
        mirror 2 x (16 x 16 um) with cascodes.
      - Row ``intercept_err``, 30 draws, every corner; ``out_ratio_pct`` printed.
-     - Met (S): -0.25 to +0.15 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.36 to +0.26 dB over 30 draws at each corner, core extracted, with the binned nfet term (E2).
    * - G3
      - ss_cold sensitivities of the reference stage (M4r 4.45 %/mV).
      - High
      - Reference pair W=200 L=10, mirror and loop units 1500 um2 a group.
      - Row ``intercept_err`` at ss_cold.
-     - Met (S): -0.25 to +0.15 dB over 30 draws at each corner, core extracted.
+     - Met (S): -0.36 to +0.26 dB over 30 draws at each corner, core extracted, with the binned nfet term (E2).
    * - G4
      - ff_hot: the common source S at 19.4 mV moves the loop ratio.
      - Medium

@@ -230,14 +230,14 @@ option method=gear
 tran 1u [format %.9g [expr {$tend + 1e-6}]] 0 2u
 wrdata $dir/comparator.dat v(plevel) v.xdut.vmcmp#branch v.xdut.vmne#branch [join [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {$steps - 1}]] { string cat "v(psh$k)" }]]
 * from 1/2 nA under the threshold (the middle of the last interval, its low end read after the
-* last decision), a 1 nA step at 1 us
+* last decision), a 1 nA step at 1 us, watched for one bit period
 meas tran last_low find v(plevel) at=[format %.9g [expr {$tend + 0.5e-6}]]
 let start = 1n * last_low + [format %.9g [expr {($high - $low) / 2 ** ($steps + 1)}]] - 0.5n
 alter vsar dc = 0
 alter iprobe dc = \$&start
 alter @istep\[pulse\] = \[ 0 1n 1u 5n 5n 1 2 \]
 option method=trap
-tran 0.01u 6u 0 0.01u
+tran 0.01u 21u 0 0.01u
 meas tran decided when v(cmp)=$half rise=1
 * output at 1 uA, cal low
 alter iprobe dc = 0

@@ -49,12 +49,14 @@ and the reference stage's start-up detector) is drawn (layout/euplo_core.tcl) an
 extraction, with parallel fingers merged (layout/reduce.py); the bias cell, DAC, switches,
 comparator and output mirror are simulated from their schematics, so the sign-off command labels
 these rows "on the schematic". Worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C)
-and ff_hot (ff, 1.98 V, 70 C); the intercept rows add 30 fixed-seed mismatch draws at each corner.
-doc/datasheet.md has every row with its corner and source.
+and ff_hot (ff, 1.98 V, 70 C); the intercept rows add 30 fixed-seed mismatch draws at each corner,
+whose nfets carry the kit's binned weak-inversion mismatch term (7.4 mV*um, raised in the decks over
+the 3.356 of sign-off's model set; signoff/pending, nfet_weak_inversion_mismatch). doc/datasheet.md
+has every row with its corner and source.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| intercept error after calibration, 30 draws | +/-0.5 dB | -0.247 dB | ss_cold, draw 3 | core | met |
+| intercept error after calibration, 30 draws | +/-0.5 dB | -0.363 dB | ff_hot, draw 26 | core | met |
 | log conformity, 10 nA to 10 uA | +/-1 dB | 0.482 dB | ff_hot | core | met |
 | slope change 0 to 70 C | +/-4 % | -0.433 % | ff_hot | core | met |
 | calibration done after enable | 200 us | 170 us | every corner | core | met |
@@ -63,15 +65,20 @@ doc/datasheet.md has every row with its corner and source.
 | model against transistors at 1 uA | +/-0.3 dB | 0.009 dB | ss_cold | model | met |
 | whole channel with its logic, tt and every corner | +/-1 dB | 0.381 dB, 0.482 dB | tt, ff_hot | core | met |
 | phase margin of every loop | 45 deg | 50.5 deg | ff_hot | core | met |
-| start-up from a supply ramp at 10 nA | 200 us | 128.1 us | ff_hot | core | met |
+| start-up from a supply ramp at 10 nA | 200 us | 107.6 us | tt | core | met |
 | logic bench, reset test | 0 | 0, 0 | | RTL, gates, model | met |
 | flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 7.64 ns, 0.144 ns | slow, fast | routed logic | met |
 | calibration from a supply ramp (own row) | 1 LSB | -13 LSB with en raised with the supply | ff_hot | core | missed, out of reach |
+| final trim code of each draw (own row) | 1 to 62 | 63, one draw of 90 | ss_cold, draw 22 | core | missed, pending |
 
-Every other row of the project's own is met, among them the recovery from the reference stage's
-pair-off state, the log devices' headroom (7.8 mV, the input stage's M2 at 10 uA, code 0, ff_hot)
-and the trim DAC's rows. With the model, `make yield` finds 500 of 500 draws within +/-0.5 dB after
-calibration at each corner (runs/yield.txt) and `make sweep` records the full conformity sweep (runs/conformity-sweep.txt).
+Every other row of the project's own is met but the final trim code, which one draw of 90 (ss_cold
+draw 22, intercept -0.20 dB after calibration) puts on code 63 with the binned nfet term
+(signoff/pending, three recorded attempts); met are among them the recovery from the reference
+stage's pair-off state, the log devices' headroom (7.8 mV, the input stage's M2 at 10 uA, code 0,
+ff_hot) and the trim DAC's rows. With the model, `make yield` finds YIELD_FIGURES after calibration
+at each corner (runs/yield.txt) and `make sweep` records the full conformity sweep
+(runs/conformity-sweep.txt). Over the same 30 draws with the binned nfet term, conformity reads
+-0.69 to +1.22 dB, seven of 90 draws over +1 dB (runs/conformity-draws-binned.txt, signoff/pending).
 Outside CI, `make crossings` (runs/crossings-20261225T0037Z.txt, core extracted, run before the
 start-up detector was drawn) met every binding row it judges at the corners beyond sign-off's. The
 core alone (signoff/euplo_core.toml, runs/signoff-euplo_core.txt) passes DRC, LVS and its law row,

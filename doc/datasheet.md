@@ -89,13 +89,14 @@ the logic's bench on every run.
 The figures are from the sign-off run recorded in runs/signoff-euplo.txt (`signoff run
 signoff/euplo.toml`, as `make test` runs it), worst over the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C); the intercept rows add 30 fixed-seed mismatch draws at
-each corner. "Core" means the channel with its core drawn and extracted and the other blocks from
+each corner, whose nfets carry the kit's binned weak-inversion mismatch term (7.4 mV*um in place of
+the 3.356 of sign-off's model set). "Core" means the channel with its core drawn and extracted and the other blocks from
 their schematics, which the sign-off command labels "on the schematic".
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| intercept error after calibration, 30 draws a corner | +/-0.5 dB | -0.247 dB (-0.247 to +0.152) | ss_cold, draw 3 | core | met |
-| intercept error before calibration, 30 draws a corner | printed | -1.02 to +0.23 dB | ss_cold | core | stretch |
+| intercept error after calibration, 30 draws a corner | +/-0.5 dB | -0.363 dB (-0.363 to +0.263) | ff_hot, draw 26 | core | met |
+| intercept error before calibration, 30 draws a corner | printed | -1.55 to +0.34 dB | ss_cold | core | stretch |
 | log conformity, 10 nA to 10 uA | +/-1 dB | 0.482 dB | ff_hot | core | met |
 | slope change, 0 to 70 C | +/-4 % | -0.433 % | ff_hot | core | met |
 | calibration done after enable | 200 us | 170.1 us | every corner | core, logic in d_cosim | met |
@@ -105,13 +106,13 @@ their schematics, which the sign-off command labels "on the schematic".
 | whole channel with its logic, tt | +/-1 dB | 0.381 dB | tt | core, logic in d_cosim | met |
 | whole channel with its logic, every corner | +/-1 dB | 0.482 dB | ff_hot | core, logic in d_cosim | met |
 | phase margin of every loop | 45 deg | 50.5 deg | ff_hot | core | met |
-| start-up from a supply ramp at 10 nA | 200 us | 128.1 us (107.2 tt, 86.0 ss_cold) | ff_hot | core | met |
+| start-up from a supply ramp at 10 nA | 200 us | 107.6 us (86.0 ss_cold, 98.5 ff_hot) | tt | core | met |
 | logic bench around the model | 0 failures | 0 | | RTL in Icarus, model | met |
 | reset test, unknown outputs | 0 | 0 (RTL and gates) | | RTL and gate netlist in Icarus | met |
 | flow: routing, antenna and DRC violations | 0 | 0 | | routed logic | met |
 | flow: setup slack, 5 % derate | 0 ns | 7.64 ns | ss_100C_1v60 | routed logic | met |
 | flow: hold slack, 5 % derate | 0 ns | 0.144 ns | ff_n40C_1v95 | routed logic | met |
-| intercept error after calibration, stretch | +/-0.25 dB | -0.247 dB | ss_cold | core | stretch, met |
+| intercept error after calibration, stretch | +/-0.25 dB | -0.363 dB, 9 of 90 draws outside | ff_hot | core | stretch, missed |
 | log conformity, stretch | +/-0.5 dB | 0.482 dB | ff_hot | core | stretch, met |
 
 The project's own rows, from the same run:
@@ -120,9 +121,9 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | logic's code against the DC trim search, correct code moved by 0 and +/-15 LSB | 1 LSB | 1 LSB | ss_cold, +15 | met |
 | calibration from a supply ramp, en 100 us late and en with the supply | 1 LSB | -13 LSB (en late: -1 LSB worst) | ff_hot, en with the supply | missed, out of reach |
-| final trim code of each draw | 1 to 62 | 26 to 53 | | met |
+| final trim code of each draw | 1 to 62 | 24 to 63 (one draw of 90 on 63, ss_cold draw 22) | ss_cold | missed, pending |
 | log devices' Vds and floating pairs' Vsd less 4 UT | 0 V | 7.8 mV (input stage's M2, 10 uA, code 0) | ff_hot | met |
-| recovery from the reference stage's pair-off state, 400 us | +/-1 dB | 1e-6 dB | ss_cold | met |
+| recovery from the reference stage's pair-off state, 400 us | +/-1 dB | 7e-7 dB | ff_hot | met |
 | reference ratio N, bias cell alone | 9.97 to 10.03 | 10.000 | | met |
 | trim DAC DNL, 30 draws a corner | +/-0.5 LSB | 0.429 LSB | ss_cold | met |
 | trim DAC after a supply ramp, to 1/4 LSB | 60 us | 49.5 us | ss_cold | met |
@@ -134,6 +135,10 @@ The project's own rows, from the same run:
 
 The one binding row not met is the calibration with en raised together with the supply, which the
 specification's enable timing excludes; signoff/pending lists it with its four recorded attempts.
+Of the project's own rows, the final trim code misses by one draw of 90 since the draws carry the
+kit's binned weak-inversion nfet term: ss_cold draw 22 calibrates on code 63, the end of the range,
+and its intercept after calibration still reads within the row. signoff/pending lists it with the
+three recorded resizes of the gain path that did not keep every other row.
 
 Records made outside CI with the model, each with its commands:
 
@@ -141,7 +146,8 @@ Records made outside CI with the model, each with its commands:
 |---|---|---|
 | calibration yield, 500 model draws a corner, each parameter's spread from 30 transistor draws | 500 of 500 within +/-0.5 dB at every corner; error -0.435 to +0.309 dB with the parameters' covariance, -0.428 to +0.328 dB with independent sigmas | runs/yield.txt (`make yield`) |
 | full conformity sweep, 1 nA to 30 uA at 50 points a decade | worst over 10 nA to 10 uA: +0.387 / -0.048 dB (tt), +0.356 / -0.093 (ss_cold), +0.483 / -0.049 (ff_hot), +0.378 / -0.063 (tt, 35 C), +0.405 / -0.046 (tt, 50 C); below 10 nA the output floors at zero and the error rises to +7 dB at 1 nA | runs/conformity-sweep.txt (`make sweep`) |
-| conformity over 30 transistor draws at tt | -0.26 to +0.85 dB | runs/conformity-draws.txt |
+| conformity over 30 transistor draws at tt, sign-off's nfet term | -0.26 to +0.85 dB | runs/conformity-draws.txt |
+| conformity over 30 transistor draws a corner, binned nfet term | -0.46 to +1.20 dB (tt), -0.69 to +1.19 (ss_cold), -0.35 to +1.22 (ff_hot); 7 of 90 draws over +1 dB | runs/conformity-draws-binned.txt |
 
 The yield takes each parameter's spread from all 30 transistor draws at each corner. The core alone (`signoff run
 signoff/euplo_core.toml`, runs/signoff-euplo_core.txt) passes DRC in Magic and in the kit's
@@ -187,11 +193,11 @@ the transistor channel in each run (`make model`); the table is from the sign-of
 | lift, bend (nA) | 26.5, 3.92 | 23.2, 3.77 | 38.1, 3.75 |
 | output floor width (nA) | 15.1 | 14.1 | 22.3 |
 | ical, cal source as the line reads it (nA) | 50.13 | 49.91 | 50.17 |
-| ith, comparator threshold (nA) | 201.42 | 201.08 | 201.71 |
-| tau_cmp (us) | 1.09 | 5.18 | 0.20 |
+| ith, comparator threshold (nA) | 201.42 | 201.08 | 201.94 |
+| tau_cmp (us) | 1.48 | 6.86 | 0.32 |
 | n, vin (V) | 1.872, 0.536 | 1.859, 0.676 | 1.962, 0.333 |
 | tau_loop (us) | 3.97 | 4.26 | 5.00 |
-| idd (uA) | 8.36 | 8.12 | 8.65 |
+| idd (uA) | 8.36 | 8.12 | 8.60 |
 | model less transistors at 1 uA, code 32 and calibrated code (dB) | 0.003, 0.008 | 0.002, 0.009 | 0.005, 0.005 |
 | worst model less transistors, 10 nA to 10 uA (dB) | 0.012 | 0.010 | 0.035 |
 

@@ -635,7 +635,9 @@ its matched units are pfets. signoff/pending keeps the reason (nfet_weak_inversi
   M2D W=0.84, M2P W=0.42, the gate area on g unchanged), which brings the trip into the followers'
   dead zone: those two draws calibrate to 2.7 LSB and code 26, row cal_code holds at every corner
   (0, 1 and 0 LSB at tt, ss_cold and ff_hot), and the worst intercept at ff_hot goes from -0.420 to
-  -0.363 dB. Tried first: M2 at L=0.5 as a copy of M1 (trip moved to +10.6 nA; ff_hot draws 1 to 6
+  -0.363 dB. The weaker p side slows x's rise: the model bench's tau_cmp reads 1.48, 6.86 and
+  0.32 us at tt, ss_cold and ff_hot against 1.09, 5.18 and 0.20, and the start-up at ff_hot moved
+  back to 98.5 us (128.1 before, tt 107.6). Tried first: M2 at L=0.5 as a copy of M1 (trip moved to +10.6 nA; ff_hot draws 1 to 6
   ended 3 to 19 LSB low), M2 at L=1 and twice the width (11 to 24 LSB low), and M2 three times as
   wide with the n side doubled (row cal_code missed by 5 LSB at ss_cold: the wider gates slow g).
 
@@ -681,3 +683,9 @@ which means more current in the stages (their poles scale with C/I) or a longer 
   stage_units, floating_pair) failed: the planted layout slip's patch no longer applied, its
   context being the old table. Fix: the patch made again against the new table (the same 99.02 um
   segments); the drawn core is the same as before the fold (Magic's file and the extraction equal).
+- CI on a clean clone with an empty HOME after these changes (commit 603a6fa, `/usr/bin/time -v
+  bash .ci/run`, 8 cores): 3,268 s of user and 79 s of system time, 9 min 58 s; the raised term
+  costs no time.
+- With the slower comparator make yield stopped on 14 of 30 ss_cold draws: the model bench watched
+  the comparator's 1 nA step for 5 us, and those draws decided later. Fix: it watches one bit
+  period (20 us); over the 30 ss_cold draws tau_cmp then reads 4.7 to 11.3 us (sigma 1.7).
