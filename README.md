@@ -73,12 +73,13 @@ has every row with its corner and source.
 
 Every other row of the project's own is met but the final trim code, which one draw of 90 (ss_cold
 draw 22, intercept -0.20 dB after calibration) puts on code 63 with the binned nfet term
-(signoff/pending, three recorded attempts); met are among them the recovery from the reference
+(signoff/pending, three recorded attempts). Met among them are the recovery from the reference
 stage's pair-off state, the log devices' headroom (7.8 mV, the input stage's M2 at 10 uA, code 0,
-ff_hot) and the trim DAC's rows. With the model, `make yield` finds YIELD_FIGURES after calibration
-at each corner (runs/yield.txt) and `make sweep` records the full conformity sweep
-(runs/conformity-sweep.txt). Over the same 30 draws with the binned nfet term, conformity reads
--0.69 to +1.22 dB, seven of 90 draws over +1 dB (runs/conformity-draws-binned.txt, signoff/pending).
+ff_hot) and the trim DAC's rows. With the model, `make yield`, whose draws carry the binned nfet
+term too, finds 497 to 499 of 500 draws a corner within +/-0.5 dB after calibration
+(runs/yield.txt), and `make sweep` records the full conformity sweep (runs/conformity-sweep.txt).
+Over the same 30 draws with the binned nfet term, conformity reads -0.69 to +1.22 dB, seven of 90
+draws over +1 dB (runs/conformity-draws-binned.txt, signoff/pending).
 Outside CI, `make crossings` (runs/crossings-20261225T0037Z.txt, core extracted, run before the
 start-up detector was drawn) met every binding row it judges at the corners beyond sign-off's. The
 core alone (signoff/euplo_core.toml, runs/signoff-euplo_core.txt) passes DRC, LVS and its law row,

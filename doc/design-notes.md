@@ -686,6 +686,11 @@ which means more current in the stages (their poles scale with C/I) or a longer 
 - CI on a clean clone with an empty HOME after these changes (commit 603a6fa, `/usr/bin/time -v
   bash .ci/run`, 8 cores): 3,268 s of user and 79 s of system time, 9 min 58 s; the raised term
   costs no time.
+- make yield with the binned term in the model bench's draws (runs/yield.txt): with the parameters'
+  covariance 499, 497 and 499 of 500 draws within +/-0.5 dB at tt, ss_cold and ff_hot, error
+  -0.703 to +0.503 dB, five ss_cold draws on code 63; with sign-off's term it found 500 of 500 at
+  every corner. The model's draws spread the slope (sigma 3.06 nA/decade at tt against 1.71), so
+  the yield drops where the transistor draws put intercept_code on its rail.
 - With the slower comparator make yield stopped on 14 of 30 ss_cold draws: the model bench watched
   the comparator's 1 nA step for 5 us, and those draws decided later. Fix: it watches one bit
   period (20 us); over the 30 ss_cold draws tau_cmp then reads 4.7 to 11.3 us (sigma 1.7).
