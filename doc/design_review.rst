@@ -305,7 +305,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - High
      - M2N and M2D W=0.84, M2P W=0.42 (the n side twice the p side, the same gate area on g).
      - Rows ``cal_code`` and ``intercept_err`` at every corner; conformity draws at ff_hot.
-     - Met (S): ``cal_code`` 0 / 1 / 0 LSB; the two draws calibrate to 2.7 LSB and code 26.
+     - Met (S): ``cal_code`` 0 / 1 / 0 LSB; the two draws now calibrate with 2.7 LSB of residual and on code 30.
 
 
 Bad input at the typical corner

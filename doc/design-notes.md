@@ -626,20 +626,21 @@ its matched units are pfets. signoff/pending keeps the reason (nfet_weak_inversi
   (runs/yield.txt), ith 1.30 against 0.59, slope 3.06 against 1.71 nA/decade.
 - With the term the intercept reads -0.420 to +0.263 dB after calibration (met) and -1.55 to +0.34
   dB before, and ss_cold draw 22 ends on code 63: row intercept_code is missed by one draw of 90.
-- The comparator decided wrongly on some draws with the term: schematic draw 6 at ff_hot
-  calibrated 25 LSB off (+1.18 dB), and the extracted core's conformity draw 28 at ff_hot ended on
-  code 63 (-1.76 dB at 10 uA). Cause: the second inverter (M2N over its diode M2D, and M2P, all
-  L=0.15) tripped with g at 1.49 V at ff_hot, 85 mV under where the n follower conducts 1 nA, and
-  the raised term spreads g at the trip by about 62 mV (sigma); those draws decided only once the
-  follower sourced 5 to 19 nA. Fix: the inverter's n side twice as wide as its p side (M2N and
-  M2D W=0.84, M2P W=0.42, the gate area on g unchanged), which brings the trip into the followers'
-  dead zone: those two draws calibrate to 2.7 LSB and code 26, row cal_code holds at every corner
-  (0, 1 and 0 LSB at tt, ss_cold and ff_hot), and the worst intercept at ff_hot goes from -0.420 to
-  -0.363 dB. The weaker p side slows x's rise: the model bench's tau_cmp reads 1.48, 6.86 and
-  0.32 us at tt, ss_cold and ff_hot against 1.09, 5.18 and 0.20, and the start-up at ff_hot moved
-  back to 98.5 us (128.1 before, tt 107.6). Tried first: M2 at L=0.5 as a copy of M1 (trip moved to +10.6 nA; ff_hot draws 1 to 6
-  ended 3 to 19 LSB low), M2 at L=1 and twice the width (11 to 24 LSB low), and M2 three times as
-  wide with the n side doubled (row cal_code missed by 5 LSB at ss_cold: the wider gates slow g).
+- The comparator decided wrongly on some draws with the term: schematic draw 6 at ff_hot calibrated
+  25 LSB off (+1.18 dB), and the extracted core's conformity draw 28 at ff_hot ended on code 63
+  (-1.76 dB at 10 uA). Cause: the second inverter (M2N over its diode M2D, and M2P, all L=0.15)
+  tripped with g at 1.49 V at ff_hot, 85 mV under where the n follower conducts 1 nA, and the raised
+  term spreads g at the trip by about 62 mV (sigma); those draws decided only once the follower
+  sourced 5 to 19 nA. Fix: the inverter's n side twice as wide as its p side (M2N and M2D W=0.84,
+  M2P W=0.42, the gate area on g unchanged), which brings the trip into the followers' dead zone:
+  those two draws calibrate with 2.7 LSB of residual and on code 30, row cal_code holds at every
+  corner (0, 1 and 0 LSB at tt, ss_cold and ff_hot), and the worst intercept at ff_hot goes from
+  -0.420 to -0.363 dB. The weaker p side slows x's rise: the model bench's tau_cmp reads 1.48, 6.86
+  and 0.32 us at tt, ss_cold and ff_hot against 1.09, 5.18 and 0.20, and the start-up at ff_hot
+  moved back to 98.5 us (128.1 before, tt 107.6). Tried first: M2 at L=0.5 as a copy of M1 (trip
+  moved to +10.6 nA; ff_hot draws 1 to 6 ended 3 to 19 LSB low), M2 at L=1 and twice the width (11
+  to 24 LSB low), and M2 three times as wide with the n side doubled (row cal_code missed by 5 LSB
+  at ss_cold: the wider gates slow g).
 
 Recorded attempts on intercept_code with the raised term, each a resize of the gain path's nfet
 units (W=500 nf=10, three a group):
