@@ -12,13 +12,8 @@
 #   loops: 1 GH keeps the DC path, 1 F brings the AC test signal, and a dummy of each cut device (drain
 #   and source tied) loads X. T = -v(X)/v(X_x). Prints pm_cut_deg and loop_cut_fc_khz.
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "dac_loop: $name is not set"
-        exit 2
-    }
-    return $::env($name)
-}
+set who dac_loop
+source [file join [file dirname [info script]] need.tcl]
 set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set dir [need SIGNOFF_DIR]
@@ -110,6 +105,15 @@ xbn@ vn4@ vn4@ 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2
 vout@ out@ 0 0.9
 vdump@ dump@ 0 0.9
 }
+# Control lines that print a loop gain's phase margin and crossing: loop is its vector, tag ends
+# the names of the vectors made here, figure goes into the printed names (pm${figure}_deg)
+proc margin_lines {loop tag figure} {
+    join [list "let gain$tag = db($loop)" "let phase$tag = cph($loop)*180/pi" \
+        "meas ac fc$tag when gain$tag=0 fall=1" "meas ac ph$tag find phase$tag at=fc$tag" \
+        "let pm$tag = 180 + ph$tag" "let fck$tag = fc$tag/1e3" \
+        "echo \"pm${figure}_deg = \$&pm$tag\"" "echo \"loop${figure}_fc_khz = \$&fck$tag\""] \n
+}
+
 set deck [file join $dir dac_loop.sp]
 set out [open $deck w]
 puts $out "* euplo_dac: follower loop, probe copy (_p) and cut copy (_c)
@@ -134,14 +138,7 @@ ac dec 20 10 100meg
 let tvx = v(iref_p)
 let tvy = v(xp.xa)
 let tc = -v(iref_c)/v(xc.iref_x)
-let gainc = db(tc)
-let phasec = cph(tc)*180/pi
-meas ac fcc when gainc=0 fall=1
-meas ac phc find phasec at=fcc
-let pmc = 180 + phc
-let fckc = fcc/1e3
-echo \"pm_cut_deg = \$&pmc\"
-echo \"loop_cut_fc_khz = \$&fckc\"
+[margin_lines tc c _cut]
 set vplot = \$curplot
 * current injected into X
 alter @v.xp.vref\[acmag\] = 0
@@ -151,16 +148,9 @@ let isx = i(v.xp.vref)
 let tv = -{\$vplot}.tvy/{\$vplot}.tvx
 let ti = -isx/(1 + isx)
 let tloop = (tv*ti - 1)/(tv + ti + 2)
-let gain = db(tloop)
-let phase = cph(tloop)*180/pi
-meas ac fc when gain=0 fall=1
-meas ac ph find phase at=fc
-let pm = 180 + ph
-let fck = fc/1e3
-let t0 = gain\[0\]
+let t0 = db(tloop\[0\])
 echo \"loop_gain_db = \$&t0\"
-echo \"pm_deg = \$&pm\"
-echo \"loop_fc_khz = \$&fck\"
+[margin_lines tloop {} {}]
 .endc
 .end"
 close $out

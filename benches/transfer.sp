@@ -1,6 +1,10 @@
 Euplo transfer: the logic calibrates at 10 nA, then the input steps through the range
 * en rises at 20 us; each level is read just before the next step (measure/transfer.tcl)
 
+* Draw nfet mismatch with the kit's binned weak-inversion term (signoff/pending,
+* nfet_weak_inversion_mismatch), for the draws that make corners runs. No effect without mismatch.
+.param sw_mm_vth0_sky130_fd_pr__nfet_01v8=7.4e-3
+
 .include ../netlist/euplo_afe.spice
 .include fixture.inc
 vsup vdd 0 {vdd}

@@ -86,7 +86,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - High
      - Start-up row with en low, Iin = 10 nA, 200 us.
      - Row ``startup`` at every corner.
-     - Met (S): 107.2 us at tt, 86.0 us at ss_cold, 128.1 us at ff_hot, with the reference stage's start-up detector (235 us at tt and over 300 us at ss_cold before it).
+     - Met (S): 107.6 us at tt, 86.0 us at ss_cold, 98.5 us at ff_hot, with the reference stage's start-up detector (235 us at tt and over 300 us at ss_cold before it).
    * - Second reading, case 1
      - No row checked the trim code that the logic really reaches: a slow Ib2 node leaves the
        logic at 15 where the DC search finds 18.
@@ -116,7 +116,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - High
      - The photodiode node's operating voltage lowered.
      - Row ``startup`` at every corner.
-     - Met (S): 128.1 us worst (ff_hot), with the reference stage's start-up detector (DR9).
+     - Met (S): 107.6 us worst (tt), with the reference stage's start-up detector (DR9).
    * - R4
      - M1 of the input stage at 13 mV of Vds at 10 uA, ss_cold.
      - High
@@ -251,8 +251,8 @@ alone); a scratch or ``signoff sim`` run is named where used.
        Vgs, W = L = 10 um, 10 nA). With the nfet term at 7.4e-3, 30 draws at tt read -0.435 to
        +0.298 dB after calibration.
      - High
-     - The benches' draws carry the binned cards' nfet term (intercept, conformity and model
-       decks). Three resizes of the gain path's units (doc/design-notes.md) each lost another row,
+     - The benches' draws carry the binned cards' nfet term (intercept, conformity, transfer and
+       model decks). Three resizes of the gain path's units (doc/design-notes.md) each lost another row,
        so the path stays as drawn.
      - Rows ``intercept_err`` and ``intercept_code`` over 30 draws at every corner with the raised
        term; the intercept bench's group sigmas; conformity draws in
@@ -301,7 +301,8 @@ alone); a scratch or ``signoff sim`` run is named where used.
    * - F3
      - The comparator's second inverter tripped 85 mV from where the n follower conducts at
        ff_hot, and the binned nfet term spreads the trip by about 62 mV: schematic draw 6 at ff_hot
-       calibrated 25 LSB off, and the extracted core's conformity draw 28 at ff_hot ended on 63.
+       calibrated 25 LSB off, and the extracted core's conformity draw 28 at ff_hot ended on 63
+       (with the units of the first resize).
      - High
      - M2N and M2D W=0.84, M2P W=0.42 (the n side twice the p side, the same gate area on g).
      - Rows ``cal_code`` and ``intercept_err`` at every corner; conformity draws at ff_hot.

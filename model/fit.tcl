@@ -6,13 +6,7 @@ source [file join $root model fitlib.tcl]
 set who model
 source [file join $root model decks.tcl]
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "model: $name is not set"
-        exit 2
-    }
-    return $::env($name)
-}
+source [file join $root benches need.tcl]
 
 set header [need SIGNOFF_HEADER]
 # Draw nfet mismatch with the kit's binned weak-inversion term (signoff/pending,

@@ -79,7 +79,8 @@ ff_hot) and the trim DAC's rows. With the model, `make yield`, whose draws carry
 term too, finds 497 to 499 of 500 draws a corner within +/-0.5 dB after calibration
 (runs/yield.txt), and `make sweep` records the full conformity sweep (runs/conformity-sweep.txt).
 Over the same 30 draws with the binned nfet term, conformity reads -0.69 to +1.22 dB, seven of 90
-draws over +1 dB (runs/conformity-draws-binned.txt, signoff/pending).
+draws over +1 dB (`signoff sim ... conformity --samples 30` at each corner, core extracted,
+runs/conformity-draws-binned.txt; signoff/pending).
 Outside CI, `make crossings` (runs/crossings-20261225T0037Z.txt, core extracted, run before the
 start-up detector was drawn) met every binding row it judges at the corners beyond sign-off's. The
 core alone (signoff/euplo_core.toml, runs/signoff-euplo_core.txt) passes DRC, LVS and its law row,

@@ -146,8 +146,8 @@ Records made outside CI with the model, each with its commands:
 |---|---|---|
 | calibration yield, 500 model draws a corner, each parameter's spread from 30 transistor draws with the binned nfet term | with the parameters' covariance 499, 497 and 499 of 500 within +/-0.5 dB at tt, ss_cold and ff_hot (error -0.703 to +0.503 dB, 5 ss_cold draws on code 63); with independent sigmas 498, 494 and 499 | runs/yield.txt (`make yield`) |
 | full conformity sweep, 1 nA to 30 uA at 50 points a decade | worst over 10 nA to 10 uA: +0.387 / -0.048 dB (tt), +0.356 / -0.093 (ss_cold), +0.483 / -0.049 (ff_hot), +0.378 / -0.063 (tt, 35 C), +0.405 / -0.046 (tt, 50 C); below 10 nA the output floors at zero and the error rises to +7 dB at 1 nA | runs/conformity-sweep.txt (`make sweep`) |
-| conformity over 30 transistor draws at tt, sign-off's nfet term | -0.26 to +0.85 dB | runs/conformity-draws.txt |
-| conformity over 30 transistor draws a corner, binned nfet term | -0.46 to +1.20 dB (tt), -0.69 to +1.19 (ss_cold), -0.35 to +1.22 (ff_hot); 7 of 90 draws over +1 dB | runs/conformity-draws-binned.txt |
+| conformity over 30 transistor draws at tt, sign-off's nfet term, core extracted | -0.26 to +0.85 dB | runs/conformity-draws.txt |
+| conformity over 30 transistor draws a corner, binned nfet term, core extracted | -0.46 to +1.20 dB (tt), -0.69 to +1.19 (ss_cold), -0.35 to +1.22 (ff_hot); 7 of 90 draws over +1 dB | runs/conformity-draws-binned.txt |
 
 The yield takes each parameter's spread from all 30 transistor draws at each corner. The core alone (`signoff run
 signoff/euplo_core.toml`, runs/signoff-euplo_core.txt) passes DRC in Magic and in the kit's

@@ -559,7 +559,8 @@ on 2 cores is past CI's two hours. About 11,600 s of it was the intercept bench:
   lower throughout, the spline's error on the bend at 10 uA.
 - The channel's benches as plain decks (benches/intercept.sp, conformity.sp, slope_tc.sp,
   startup.sp, transfer.sp, oppoint.sp, dcstate.sp and the bad-input decks), each run once at tt
-  against the decks that benches/channel.tcl wrote before, same circuit: every figure the same
+  against the decks that benches/channel.tcl wrote before, same circuit (`signoff sim` at tt, core
+  extracted): every figure the same
   (conformity 0.380821 dB, code 36, slope 200.46 nA/decade; slope_tc -0.0654 and -0.1484 %;
   start-up 107.632 against 107.619 us; intercept within 4e-7 dB on two draws) but the floating
   pairs' headroom at 10 uA (below). Three slips on the
@@ -574,24 +575,28 @@ on 2 cores is past CI's two hours. About 11,600 s of it was the intercept bench:
   which restores every source to its netlist value: its floating-pair checks, meant for 10 uA,
   ran at 10 nA (a scratch copy printing @ipd[dc] read 1e-8 there). The plain deck sets the code by
   its sources and runs them at 10 uA: the input stage's M2 at code 0 has 7.8 mV over 4 UT at ff_hot
-  where the written deck printed 0.190 V, so row log_vds is met with 7.8 mV where the record said
-  0.115 V.
+  where the written deck printed 0.190 V (both `signoff sim ... oppoint --corner ff_hot`, core
+  extracted), so row log_vds is met with 7.8 mV where the record said 0.115 V.
 - The plain start-up and pair-off decks first left out the `option klu` of the written decks; at
   ff_hot the start-up then read 128.73 us against 128.07 with it (same circuit). Fix: the option
   back in those two decks. The calibration-ramp deck stays without it: with KLU each of its six
   runs took over 6 minutes against about 15 s, and its codes read the same without it (-13 to
   +12 LSB, ff_hot worst, as the sign-off record before).
-- After the DAC's units were merged the start-up at ff_hot reads 128.1 us where it read 98.9 us
-  (row 200 us, met). The DAC alone is the same cell: on its supply-ramp bench at ff_hot the old and
-  merged netlists read 32.03 and 32.01 us, 5.1014 nA at 69 us both. The channel's start-up at
+- After the DAC's units were merged the start-up at ff_hot read 128.1 us where it read 98.9 us
+  (row 200 us, met; CI run of 79041b4, core extracted; 98.5 us since the comparator's resize in the
+  next section). The DAC alone is the same cell: on its supply-ramp bench at ff_hot the old and
+  merged netlists read 32.03 and 32.01 us, 5.1014 nA at 69 us both (scratch runs of the DAC's
+  ramp deck, schematic). The channel's start-up at
   ff_hot passes through the reference stage's detector kicks between 70 and 130 us, and which kick
   ends it turns on small differences: the old DAC in the plain deck read 128.6 us, the merged one
-  with the cells in another order 129.2 us, and only the old DAC in the written deck 98.9 us.
+  with the cells in another order 129.2 us, and only the old DAC in the written deck 98.9 us
+  (scratch runs of the start-up deck at ff_hot, core extracted).
   Left as it is; the start-up is redesigned with design review E1.
 - The merged devices draw one number where their units drew N, so the same seeds give other
   draws of those cells, and of the unchanged core too, whose group ratios no longer repeat (the
-  spread of core_gain_pct moved). The spreads over 30 draws agree (sign-off run before and after, runs/signoff-euplo-20261224T2234Z.txt
-  against runs/signoff-euplo.txt): intercept sigma 0.093 / 0.098 / 0.080 dB at tt / ss_cold /
+  spread of core_gain_pct moved). The spreads over 30 draws agree (sign-off runs before and after,
+  core extracted: runs/signoff-euplo-20261224T2234Z.txt against the CI run of 79041b4, recorded in
+  runs/signoff-euplo.txt as of commit 12a9b2c): intercept sigma 0.093 / 0.098 / 0.080 dB at tt / ss_cold /
   ff_hot against 0.078 to 0.105, core_gain_pct sigma 0.71 / 0.82 / 0.60 % against 0.62 / 0.75 /
   0.51, out_ratio_pct 0.61 / 0.65 / 0.55 against 0.56 / 0.59 / 0.51, cal_ratio_pct 0.85 / 0.89 /
   0.80 against 0.85 / 0.89 / 0.79. The worst draw moved with them: intercept -0.247 dB (ss_cold
@@ -614,21 +619,24 @@ on 2 cores is past CI's two hours. About 11,600 s of it was the intercept bench:
 Sign-off's model set draws an nfet's mismatch as one vth0 term of 3.356 mV*um; the kit's binned
 cards add a voff term that rules weak inversion, about 7.4 in all. Every deck that draws mismatch
 now raises the term after the header (`.param sw_mm_vth0_sky130_fd_pr__nfet_01v8=7.4e-3`): the
-intercept and conformity decks and the model bench's decks. The DAC's draws keep sign-off's term:
+intercept deck, the conformity and transfer decks (whose draws make corners runs) and the model
+bench's decks. The DAC's draws keep sign-off's term:
 its matched units are pfets. signoff/pending keeps the reason (nfet_weak_inversion_mismatch).
 
 - The term takes effect, on the same seeds (`signoff sim signoff/euplo.toml intercept --samples
-  30`, against the sign-off run in CI before it): core_gain_pct sigma 1.40 / 1.58 / 1.18 % at tt /
+  30`, core extracted, against the CI run of 79041b4): core_gain_pct sigma 1.40 / 1.58 / 1.18 % at tt /
   ss_cold / ff_hot against 0.71 / 0.82 / 0.60, copy_ratio_pct 0.64 / 0.70 / 0.56 against 0.29 /
   0.32 / 0.26, cal_ratio_pct 1.69 / 1.76 / 1.58 against 0.85 / 0.89 / 0.80, the intercept 0.154 /
   0.176 / 0.150 dB against 0.093 / 0.098 / 0.080; out_ratio_pct and n_ratio_pct, both pfet groups,
-  do not move. The model bench at tt over 30 draws: sigma of ical 0.83 nA against 0.42
-  (runs/yield.txt), ith 1.30 against 0.59, slope 3.06 against 1.71 nA/decade.
-- With the term the intercept reads -0.420 to +0.263 dB after calibration (met) and -1.55 to +0.34
-  dB before, and ss_cold draw 22 ends on code 63: row intercept_code is missed by one draw of 90.
+  do not move. The model bench at tt over 30 draws (`signoff sim ... model --corner tt --samples
+  30`, core extracted): sigma of ical 0.83 nA against 0.42 (make yield of 2508f2b, runs/yield.txt
+  as of commit 12a9b2c), ith 1.30 against 0.59, slope 3.06 against 1.71 nA/decade.
+- With the term the intercept read -0.420 to +0.263 dB after calibration (met) and -1.55 to +0.34 dB
+  before (the same scratch run, core extracted, before the comparator's resize below), and ss_cold
+  draw 22 ends on code 63: row intercept_code is missed by one draw of 90.
 - The comparator decided wrongly on some draws with the term: schematic draw 6 at ff_hot calibrated
   25 LSB off (+1.18 dB), and the extracted core's conformity draw 28 at ff_hot ended on code 63
-  (-1.76 dB at 10 uA). Cause: the second inverter (M2N over its diode M2D, and M2P, all L=0.15)
+  (-1.76 dB at 10 uA, with attempt 1's units below). Cause: the second inverter (M2N over its diode M2D, and M2P, all L=0.15)
   tripped with g at 1.49 V at ff_hot, 85 mV under where the n follower conducts 1 nA, and the raised
   term spreads g at the trip by about 62 mV (sigma); those draws decided only once the follower
   sourced 5 to 19 nA. Fix: the inverter's n side twice as wide as its p side (M2N and M2D W=0.84,
@@ -671,7 +679,7 @@ Conformity over the same draws with the term (`signoff sim signoff/euplo.toml co
 --samples 30`, runs/conformity-draws-binned.txt): -0.46 to +1.20 dB at tt, -0.69 to +1.19 at ss_cold,
 -0.35 to +1.22 at ff_hot, seven draws of 90 over +1 dB (signoff/pending, conformity_draws_binned).
 The slope's spread (sigma 3.0 to 3.4 nA/decade) reaches 10 uA 23 dB above the calibration point.
-With attempt 1's units at L=3 the same draws read -0.41 to +0.78 dB at tt and -0.58 to +0.62 at
+With attempt 1's units at L=3 the same draws (core extracted) read -0.41 to +0.78 dB at tt and -0.58 to +0.62 at
 ss_cold, and -1.76 dB at ff_hot on draw 28, the comparator's wrong decision (above), fixed since.
 
 Not kept: attempts 1 and 3 met intercept_code (3 on the schematic's draws at ss_cold) but lost row
