@@ -221,7 +221,10 @@ a 50 kHz clock, slow and fast Liberty and a 5 % derate. The figures are from the
 | leakage, ss 100 C / ff -40 C / tt 27 C | 625 nW / 0.69 nW / 0.44 nW |
 
 The outputs' delay budget leaves the logic 10 ns of the 20 us bit, which the channel's 16 us of
-settling and the comparator's 4 us take; cmp is constrained to arrive 4 us before the edge. The
+settling and the comparator's 4 us take; cmp is constrained to arrive 4 us before the edge. At
+ss_cold the comparator's time constant is 6.9 us (model bench, sign-off run), so a 1 nA decision
+takes about 4.7 us and eats into the settling; the calibration bench's codes still match the DC
+search there (row cal_code, 1 LSB worst). The
 Liberty corners at 100 C and -40 C lie outside the channel's 0 to 70 C, so the slow leakage
 overstates it. The logic's bench (tb/logic.tcl) runs the RTL in d_cosim against the model with the
 correct code placed at 0, 1, 16, 31, 32, 47, 62 and 63, en and rst_n lowered mid-calibration and
