@@ -23,8 +23,10 @@ foreach {var name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DI
 proc deck_start {title {skew 0} {cells ""}} {
     global header netlist root
     if {$cells eq ""} { set cells $netlist }
-    set lines [list "* $title" ".include $header" ".include $cells" ".include $root/netlist/euplo_afe.spice" \
-        ".include $root/benches/fixture.inc"]
+    # draws carry the kit's binned weak-inversion nfet term (signoff/pending, nfet_weak_inversion_mismatch);
+    # no effect without mismatch
+    set lines [list "* $title" ".include $header" ".param sw_mm_vth0_sky130_fd_pr__nfet_01v8=7.4e-3" \
+        ".include $cells" ".include $root/netlist/euplo_afe.spice" ".include $root/benches/fixture.inc"]
     if {$skew != 0} { lappend lines "iskew vdd xdut.ib2 dc [expr {$skew * 62.5e-12}]" }
     join [concat $lines {""}] \n
 }
@@ -163,8 +165,8 @@ switch -- $mode {
         puts "code_err_lsb = [expr {$code - $search_code}]"
     }
     calsim {
-        # power-up sequence on the settled supply: en 60 us after the start, as the ports require
-        set text "[deck_start "Euplo power-up calibration"][logic_lines 60u]ipd ph pd dc 10n\n"
+        # calibration from the settled operating point at full vdd, en at 60 us: no start-up precedes it
+        set text "[deck_start "Euplo calibration on the settled supply"][logic_lines 60u]ipd ph pd dc 10n\n"
         append text ".control\nset num_threads=1\noption noinit\ntran 0.2u 300u\nlet done_level = v(done) / v(vdd)\n"
         append text "meas tran tdone when done_level=0.5 rise=1\nmeas tran vbefore find v(iin) at=59u\nmeas tran vafter find v(iin) at=295u\n"
         foreach bit {0 1 2 3 4 5} { append text "meas tran d$bit find v(d$bit) at=295u\n" }
@@ -175,10 +177,15 @@ switch -- $mode {
         puts "viin_after_done_v = [value $log vafter]"
         puts "code = $code"
 
-        # supply ramp 0 to vdd in 10 us, reset released at 10 us, en raised 100 us after vdd reached
-        # 90 % or with the supply; the logic's outputs swing with the supply that feeds it
+        # supply ramp 0 to vdd in 10 us, reset released at 10 us; en raised with the supply, or 160 us
+        # after vdd reached 90 % (9 us) and 0.9 us before a clock edge, so the first decision comes as
+        # early after en as it can (61 us); the logic's outputs swing with the supply that feeds it.
+        # The datasheet's enable delay is this late case's.
+        set late 160
+        set en_late [expr {9 + $late}]
         set codes {}
-        foreach {case enable} {late {pwl(0 0 109u 0 109.1u {vdd})} with_vdd {pwl(0 0 10u {vdd})}} {
+        foreach {case enable stop} [list late "pwl(0 0 ${en_late}u 0 [expr {$en_late + 0.1}]u {vdd})" \
+                                       [expr {$en_late + 190}] with_vdd "pwl(0 0 10u {vdd})" 340] {
             set logic [string map [list "vsup vdd 0 {vdd}" "vsup vdd 0 pwl(0 0 10u {vdd})" \
                 "vrst rst_n 0 pwl(0 0 2u 0 2.1u {vdd})" "vrst rst_n 0 pwl(0 0 10u 0 10.1u {vdd})"] [logic_lines 20u]]
             regsub {(?n)^ven en 0 .*$} $logic "ven en 0 $enable" logic
@@ -186,8 +193,8 @@ switch -- $mode {
                 regsub "(?n)^(r\\w+) $from (\\w+) 1k$" $logic "b$from ${from}s 0 v = v($from) * v(vdd) / {vdd}\n\\1 ${from}s \\2 1k" logic
             }
             set text "[deck_start "Euplo calibration from a supply ramp, en $case"]${logic}ipd ph pd dc 10n\n"
-            append text ".control\nset num_threads=1\noption noinit\noption method=gear\ntran 0.2u 340u\n"
-            foreach bit {0 1 2 3 4 5} { append text "meas tran d$bit find v(d$bit) at=335u\n" }
+            append text ".control\nset num_threads=1\noption noinit\noption method=gear\ntran 0.2u ${stop}u\n"
+            foreach bit {0 1 2 3 4 5} { append text "meas tran d$bit find v(d$bit) at=[expr {$stop - 5}]u\n" }
             dict set codes $case [code_of [simulate calsim_$case "$text.endc"]]
         }
 

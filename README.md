@@ -81,6 +81,12 @@ term too, finds 497 to 499 of 500 draws a corner within +/-0.5 dB after calibrat
 Over the same 30 draws with the binned nfet term, conformity reads -0.69 to +1.22 dB, seven of 90
 draws over +1 dB (`signoff sim ... conformity --samples 30` at each corner, core extracted,
 runs/conformity-draws-binned.txt; signoff/pending).
+The calibration needs en at least 160 us after vdd reaches 90 %: with en 160 us late it ends on the
+settled trim search's code at the three corners and on each of 30 draws at ff_hot
+(runs/enable-delay.txt); en 60 us after the supply ends on a wrong code at every corner, and 100 us
+on mismatch draws at ff_hot (doc/datasheet.md, Enable timing). The input stage has no start-up aid:
+powered up in light it can stay stuck with its pair off (1.35 uA at 299 us where 671 nA is right,
+10 uA at ss_cold, en low; design review E1, core extracted; signoff/pending).
 Outside CI, `make crossings` (runs/crossings-20261225T0037Z.txt, core extracted, run before the
 start-up detector was drawn) met every binding row it judges at the corners beyond sign-off's. The
 core alone (signoff/euplo_core.toml, runs/signoff-euplo_core.txt) passes DRC, LVS and its law row,

@@ -68,12 +68,23 @@ the clock returns; the calibration then resumes and ends on the right code.
 
 ## Enable timing
 
-Raise en at least 60 us after vdd reaches 90 % of its value with the bias currents valid. The
-reference stage's start-up detector brings the channel up from a supply ramp within the start-up
-figure below, and with en 100 us after the ramp the calibration ends within 1 LSB of the settled
-trim search at the three corners. Do not raise en with the supply: the first decision then comes
-70 us after the ramp, before the reference stage has settled to 1 LSB, and the final code is off
-by 10 to 13 LSB (calsim bench of the sign-off run, core; row calsim_ramp below).
+Raise en at least 160 us after vdd reaches 90 % of its value, with the bias currents valid. With
+en 160 us after a 10 us supply ramp, 0.9 us before a clock edge so that the first decision comes
+as early after en as it can, the calibration ends on the settled trim search's code at the three
+corners (calsim bench of the sign-off run, core) and on each of the intercept bench's 30 draws at
+ff_hot (runs/enable-delay.txt, core). An earlier en ends on a wrong code: en 60 us after the supply
+does at every corner, and en 100 us after it does on mismatch draws at ff_hot, because the first
+decision comes before the reference stage and the normalizing loop have settled. Do not raise en
+with the supply: the first decision then comes 70 us after the ramp, and the final code is off by
+10 to 13 LSB at the corners (calsim bench of the sign-off run, core; row calsim_ramp below) and by
+-41 to +24 LSB over the 30 draws at ff_hot (runs/enable-delay.txt).
+
+The input stage has no start-up aid: the detector that rules out the reference stage's pair-off
+state has no counterpart there. Powered up in light, the input stage can stay stuck with its pair
+off: at 10 uA and ss_cold, en low, the output reads 1.35 uA 299 us after the supply ramp where
+671 nA is right (design review E1, a run of the specification's review on the extracted core).
+The start-up row below covers power-up at 10 nA only; signoff/pending lists power-up in light
+(e1_lit_powerup).
 
 ## Bad inputs
 
@@ -120,7 +131,7 @@ The project's own rows, from the same run:
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | logic's code against the DC trim search, correct code moved by 0 and +/-15 LSB | 1 LSB | 1 LSB | ss_cold, +15 | met |
-| calibration from a supply ramp, en 100 us late and en with the supply | 1 LSB | -13 LSB (en late: -1 LSB worst) | ff_hot, en with the supply | missed, out of reach |
+| calibration from a supply ramp, en 160 us late and en with the supply | 1 LSB | -13 LSB (en late: 0 LSB) | ff_hot, en with the supply | missed, out of reach |
 | final trim code of each draw | 1 to 62 | 24 to 63 (one draw of 90 on 63, ss_cold draw 22) | ss_cold | missed, pending |
 | log devices' Vds and floating pairs' Vsd less 4 UT | 0 V | 7.8 mV (input stage's M2, 10 uA, code 0) | ff_hot | met |
 | recovery from the reference stage's pair-off state, 400 us | +/-1 dB | 7e-7 dB | ff_hot | met |
@@ -133,8 +144,11 @@ The project's own rows, from the same run:
 | trim DAC supply current | 0.3 uA | 0.229 uA | ff_hot | met |
 | trim DAC off-branch leakage | 15 pA | 1.32 pA | ff_hot | met |
 
-The one binding row not met is the calibration with en raised together with the supply, which the
-specification's enable timing excludes; signoff/pending lists it with its four recorded attempts.
+Not met: the calibration with en raised together with the supply (row calsim_ramp, out of reach
+after four recorded attempts); the calibration with en 60 us after the supply, at every corner, or
+100 us after it, on mismatch draws at ff_hot (Enable timing above; en 160 us after it calibrates
+right); and power-up in light, which can leave the input stage stuck (Enable timing above, design
+review E1). signoff/pending lists each.
 Of the project's own rows, the final trim code misses by one draw of 90 since the draws carry the
 kit's binned weak-inversion nfet term: ss_cold draw 22 calibrates on code 63, the end of the range,
 and its intercept after calibration still reads within the row. signoff/pending lists it with the
@@ -202,7 +216,8 @@ the transistor channel in each run (`make model`); the table is from the sign-of
 | worst model less transistors, 10 nA to 10 uA (dB) | 0.012 | 0.010 | 0.035 |
 
 The model's idd is the 10 nA figure: at 10 uA the transistors draw about 4.6 uA more. Below 10 nA
-the model's output floors at zero as the channel's does.
+the model's output floors at zero as the channel's does. The model starts settled and has no
+start-up, so it does not show the enable timing or power-up in light.
 
 ## Calibration logic
 

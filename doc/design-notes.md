@@ -374,13 +374,14 @@ startup and the late-enable half of calsim_ramp.
     code 31 where 36 is right at tt (the stage not settled to 1 LSB by the first decision). Four
     units: 83 to 120 us, and every late-enable calibration within 1 LSB. Kept.
 - With the core drawn and extracted (working copy, `signoff sim signoff/euplo.toml startup` and
-  `calsim` at the three corners, and the same figures in the sign-off run, runs/signoff-euplo.txt):
+  `calsim` at the three corners, and the same figures in the sign-off runs up to commit e7353cd,
+  whose calsim bench raised en 100 us after the ramp):
   start-up 108 us (tt), 86 us (ss_cold), 99 us (ff_hot); with en
   100 us after the ramp the codes are 36, 38 and 31 where the settled search gives 36, 38 and 32.
   With en raised with the supply they are 48, 48 and 19 (search 36, 38, 32): the first decision
   comes at 70 us, before the reference stage has settled to 1 LSB (about 0.17 mV on g5ref) at
-  any corner. That case stays unmet (fourth attempt on calsim_ramp); en must keep the
-  specification's 60 us after the supply.
+  any corner. That case stays unmet (fourth attempt on calsim_ramp); en must wait for the
+  channel to settle (doc/datasheet.md, Enable timing).
 
 ## Leaf schematics drawn by topology
 
