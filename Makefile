@@ -12,7 +12,7 @@ SIGNOFF    ?= signoff
 
 LEAF_NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim typ corners crossings points cal-sim test tcltest clean plots schematics model sweep osdi yield
+.PHONY: all netlists cosim typ corners crossings points enable cal-sim test tcltest clean plots schematics model sweep osdi yield
 
 all: netlists cosim
 
@@ -89,6 +89,31 @@ points: netlists cosim core-layout
 	  echo "# intercept error in dB from the 1 dB sweeps and from their every 5th point filled by the spline (measure/points.tcl)"; \
 	  tclsh measure/points.tcl 5 1 2 $(BUILD)/points/*/spec/intercept_1db/*_sample_* 2>&1; } | tee runs/intercept-points.txt; \
 	  test $${PIPESTATUS[0]} -eq 0
+
+# the enable delay: calsim's late case at the datasheet's 160 us, at 100 us and at 60 us after vdd at
+# 90 %, each at the three corners and over the 30 draws at ff_hot, with the intercept bench over the
+# same draws for their codes; recorded, failures too
+ENABLE_JOBS ?= 8
+enable: netlists cosim core-layout
+	@mkdir -p runs; log=runs/enable-delay.txt; failed=0; rm -rf $(BUILD)/enable; \
+	echo "# make enable, $$(date -u '+%Y-%m-%d %H:%M') UTC, on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes')" > $$log; \
+	echo "# core: build/layout/euplo_core.reduced.spice (extracted); other cells from their schematics; the logic in d_cosim; the draws carry the binned cards' nfet term (7.4e-3)" >> $$log; \
+	echo "# calsim: supply ramped 0 to vdd in 10 us at 10 nA; code_ramp_late with en raised 160, 100 or 60 us after vdd reached 90 % (calsim_160, calsim_100, calsim_60), 0.9 us before a clock edge; code_ramp_with_vdd with en raised with the supply; search_code the DC trim search on the settled supply" >> $$log; \
+	for run in "benches/enable.toml calsim_160" "benches/enable.toml calsim_100" "benches/enable.toml calsim_60" \
+	           "signoff/euplo.toml intercept"; do \
+	  set -- $$run; \
+	  for samples in "--corner tt,ss_cold,ff_hot --samples 0 -j 3:corners" "--corner ff_hot --samples 30 -j $(ENABLE_JOBS):draws"; do \
+	    [ $$2 = intercept ] && [ $${samples#*:} = corners ] && continue; \
+	    out=$(BUILD)/enable/$$2; [ $$2 = intercept ] || out=$$out/$${samples#*:}; \
+	    command="$(SIGNOFF) sim $$1 $$2 $${samples%:*} --out $$out"; \
+	    echo | tee -a $$log; echo "== $$command   ($$(date -u '+%H:%M:%S') UTC)" | tee -a $$log; \
+	    $$command 2>&1 | grep -v '^channel: running' | tee -a $$log; rc=$${PIPESTATUS[0]}; \
+	    if [ $$rc -ne 0 ]; then echo "FAILED: signoff sim exited $$rc" | tee -a $$log; failed=1; fi; \
+	  done; \
+	done; \
+	echo | tee -a $$log; echo "== tclsh measure/enable.tcl $(BUILD)/enable" | tee -a $$log; \
+	tclsh measure/enable.tcl $(BUILD)/enable 2>&1 | tee -a $$log; [ $${PIPESTATUS[0]} -eq 0 ] || failed=1; \
+	echo "# done $$(date -u '+%H:%M:%S') UTC" >> $$log; echo "recorded in $$log"; exit $$failed
 
 # power-up sequence with the logic in d_cosim: make cal-sim CORNER=ss T=70
 cal-sim: netlists cosim core-layout

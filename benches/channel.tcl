@@ -1,6 +1,7 @@
 # Euplo channel benches that a plain deck cannot be
 #
 #   tclsh benches/channel.tcl cal|calsim|stability
+#   tclsh benches/channel.tcl calsim EN_US    the late case with en EN_US after vdd at 90 % (make enable)
 #
 # cal and calsim run the logic in d_cosim, which allows one analysis a deck, and compare its code
 # with the DC trim search's, so each needs more than one deck. stability cuts each loop open inside
@@ -177,11 +178,15 @@ switch -- $mode {
         puts "viin_after_done_v = [value $log vafter]"
         puts "code = $code"
 
-        # supply ramp 0 to vdd in 10 us, reset released at 10 us; en raised with the supply, or 160 us
-        # after vdd reached 90 % (9 us) and 0.9 us before a clock edge, so the first decision comes as
+        # supply ramp 0 to vdd in 10 us, reset released at 10 us; en raised with the supply, or LATE us
+        # after vdd reached 90 % (9 us), 0.9 us before a clock edge, so the first decision comes as
         # early after en as it can (61 us); the logic's outputs swing with the supply that feeds it.
-        # The datasheet's enable delay is this late case's.
-        set late 160
+        # LATE is the datasheet's enable delay, 160 us, unless given: a whole number of clock periods
+        set late [expr {[llength $argv] > 1 ? [lindex $argv 1] : 160}]
+        if {![string is integer -strict $late] || $late < 0 || $late % 20 != 0} {
+            puts stderr "channel: the late enable must be a whole number of 20 us clock periods, not $late"
+            exit 2
+        }
         set en_late [expr {9 + $late}]
         set codes {}
         foreach {case enable stop} [list late "pwl(0 0 ${en_late}u 0 [expr {$en_late + 0.1}]u {vdd})" \

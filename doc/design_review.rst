@@ -80,7 +80,7 @@ alone); a scratch or ``signoff sim`` run is named where used.
      - en rises at least 160 us after vdd at 90 % (datasheet, Enable timing); the bias lines and
        the DAC reference start within that time.
      - ``calsim``: en with the supply and 160 us later; row ``calsim_ramp`` at every corner; the
-       late case over 30 draws at ff_hot (runs/enable-delay.txt).
+       late case over 30 draws at ff_hot (``make enable``, runs/enable-delay.txt).
      - Met with en 160 us late, missed with en raised with the supply (S): codes 36, 38 and 32, the settled search's, with en late, and on each of the 30 draws; 48, 48 and 19 with en raised with the supply, whose first decision comes before the reference stage has settled. Out of reach after four attempts, on signoff/pending (doc/design-notes.md, Start-up detector of the reference stage).
    * - DR9
      - Start-up from 10 nA on 2 pF.
@@ -266,9 +266,10 @@ alone); a scratch or ``signoff sim`` run is named where used.
        draws at ff_hot: the first decision falls before the channel has settled.
      - High
      - Calibration waits until the channel is ready, or a tested larger minimum.
-     - Row ``calsim_ramp`` with en at the supply, 60 us and 100 us after it, every corner.
-     - Open: the datasheet asks 160 us, met (DR8); the 60 us case fails, on signoff/pending
-       (e3_enable_60us).
+     - ``make enable``: en 160, 100 and 60 us after vdd, every corner and 30 draws at ff_hot
+       (runs/enable-delay.txt); row ``calsim_ramp`` at 160 us (S).
+     - Open: 160 us met (DR8); 60 us misses at every corner, 100 us on 10 of 30 draws; on
+       signoff/pending (e3_enable_60us).
    * - E4
      - Recovery from the dark: at tt V(iin) falls to 0.034 V, and after a step to 10 nA the output
        is within 1 dB only at 171.6 us.

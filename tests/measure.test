@@ -286,6 +286,54 @@ test points-bad {a step of 1, a sweep of other than 31 points or a missing file 
     file delete -force [file dirname [run_folder c curved.txt curved.txt]]
 } -result {failed failed failed failed}
 
+# ---- enable ----
+
+# A make enable folder of 30 draws: each draw's codes as {intercept search late_160 late_100 late_60
+# with_vdd} from the proc given, which takes the draw's number; a code of "" leaves that line out
+proc enable_dir {name codes_of} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] euplo-enable-[pid] $name]
+    file mkdir [file join $dir intercept spec]
+    set csv [open [file join $dir intercept spec values.csv] w]
+    puts $csv "row,where,value,unit,netlist"
+    for {set draw 1} {$draw <= 30} {incr draw} {
+        lassign [$codes_of $draw] intercept search late160 late100 late60 vdd
+        puts $csv "intercept_code,ff_hot sample $draw,$intercept.0,,schematic"
+        foreach bench {calsim_160 calsim_100 calsim_60} late [list $late160 $late100 $late60] {
+            set run [file join $dir $bench draws spec $bench ff_hot_sample_$draw]
+            file mkdir $run
+            set log [open [file join $run command.log] w]
+            puts $log "channel: running calsim\ncode = $search\nsearch_code = $search"
+            if {$late ne ""} { puts $log "code_ramp_late = $late\nramp_err_lsb = [expr {$late - $search}]" }
+            puts $log "code_ramp_with_vdd = $vdd"
+            close $log
+        }
+    }
+    close $csv
+    return $dir
+}
+
+proc codes_good {draw} { list 30 30 30 [expr {$draw == 5 ? 28 : 31}] [expr {$draw % 2 ? 15 : 47}] 48 }
+proc codes_gap {draw} { list 30 30 30 30 [expr {$draw == 7 ? "" : 30}] 48 }
+proc codes_apart {draw} { list 30 30 30 30 30 48 }
+
+test enable-count {160 us on the code, 100 us 2 LSB off on draw 5, 60 us 15 and 17 LSB off on every draw} -body {
+    figures enable [enable_dir good codes_good]
+} -cleanup {
+    file delete -force [file dirname [enable_dir good codes_good]]
+} -match near -result {same_codes 30 off_160 0 worst_160_lsb 0 off_100 1 worst_100_lsb -2 off_60 30 worst_60_lsb 17}
+
+test enable-bad {a draw without its late code, search codes that differ between the benches, or no folder fail} -body {
+    set apart [enable_dir apart codes_apart]
+    set log [file join $apart calsim_100 draws spec calsim_100 ff_hot_sample_3 command.log]
+    set text [read [set in [open $log]]]
+    close $in
+    puts -nonewline [set out [open $log w]] [string map {"search_code = 30" "search_code = 31"} $text]
+    close $out
+    list [fails enable [enable_dir gap codes_gap]] [fails enable $apart] [fails enable [file join $cases absent]] [fails enable]
+} -cleanup {
+    file delete -force [file dirname [enable_dir gap codes_gap]]
+} -result {failed failed failed failed}
+
 # ---- slope_tc ----
 
 test slope_tc-drift {196 and 206 nA/decade against 200: -2% and +3%} -body {

@@ -82,9 +82,10 @@ Over the same 30 draws with the binned nfet term, conformity reads -0.69 to +1.2
 draws over +1 dB (`signoff sim ... conformity --samples 30` at each corner, core extracted,
 runs/conformity-draws-binned.txt; signoff/pending).
 The calibration needs en at least 160 us after vdd reaches 90 %: with en 160 us late it ends on the
-settled trim search's code at the three corners and on each of 30 draws at ff_hot
-(runs/enable-delay.txt); en 60 us after the supply ends on a wrong code at every corner, and 100 us
-on mismatch draws at ff_hot (doc/datasheet.md, Enable timing). The input stage has no start-up aid:
+settled trim search's code at the three corners and on each of 30 draws at ff_hot; en 60 us after
+the supply ends 5 to 17 LSB off at the three corners, and en 100 us more than 1 LSB off on 10 of the
+30 draws at ff_hot (`make enable`, runs/enable-delay.txt, core extracted; doc/datasheet.md, Enable
+timing). The input stage has no start-up aid:
 powered up in light it can stay stuck with its pair off (1.35 uA at 299 us where 671 nA is right,
 10 uA at ss_cold, en low; design review E1, core extracted; signoff/pending).
 Outside CI, `make crossings` (runs/crossings-20261225T0037Z.txt, core extracted, run before the
@@ -114,6 +115,7 @@ under $PDK_ROOT, and the sign-off command):
 | make flow | the calibration logic through the stock OpenROAD flow, timed at slow and fast |
 | make reset | the logic's reset test in Icarus, RTL and gates |
 | make crossings | the blocks' shortest benches at corners beyond sign-off's (benches/crossings.toml), recorded in runs/ |
+| make enable | the calibration from a supply ramp with en 160, 100 and 60 us after vdd at 90 %, at the three corners and over the 30 draws at ff_hot, recorded in runs/enable-delay.txt |
 | make points | the intercept bench read at every 1 dB over its 30 draws at each corner, against the same draws read every 5 dB as the bench reads them, recorded in runs/intercept-points.txt |
 | make plots | the datasheet's curves from the last sign-off run |
 
@@ -131,8 +133,8 @@ everything that failed is on the pending list.
 | tb/ | the logic's bench around the model (d_cosim), its Icarus reset test |
 | model/ | the Verilog-A model, its fit and model bench, the sweep and the yield |
 | flow/ | the stock OpenROAD flow script of the logic, its constraints and timing |
-| benches/ | ngspice decks, one a bench (the trim search in search.inc, shared by the channel's decks); benches/channel.tcl for the three channel benches that need more than one deck or a loop cut open, and benches/dac_loop.tcl for the DAC's loop |
-| measure/ | Tcl measurements: law fit, conformity, intercept, settling, start-up, transfer |
+| benches/ | ngspice decks, one a bench (the trim search in search.inc, shared by the channel's decks); benches/channel.tcl for the three channel benches that need more than one deck or a loop cut open, and benches/dac_loop.tcl for the DAC's loop; the configurations of the runs outside CI (crossings.toml, points.toml, enable.toml) |
+| measure/ | Tcl measurements: law fit, conformity, intercept, settling, start-up, transfer, and the enable-delay table of make enable |
 | tests/ | tcltest suites, their inputs (cases/) and the deliberate test bugs (faults/) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | layout/ | the core's layout script (Magic Tcl), its checks, the finger merge of the extraction and the picture |

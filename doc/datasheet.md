@@ -72,12 +72,15 @@ Raise en at least 160 us after vdd reaches 90 % of its value, with the bias curr
 en 160 us after a 10 us supply ramp, 0.9 us before a clock edge so that the first decision comes
 as early after en as it can, the calibration ends on the settled trim search's code at the three
 corners (calsim bench of the sign-off run, core) and on each of the intercept bench's 30 draws at
-ff_hot (runs/enable-delay.txt, core). An earlier en ends on a wrong code: en 60 us after the supply
-does at every corner, and en 100 us after it does on mismatch draws at ff_hot, because the first
-decision comes before the reference stage and the normalizing loop have settled. Do not raise en
-with the supply: the first decision then comes 70 us after the ramp, and the final code is off by
-10 to 13 LSB at the corners (calsim bench of the sign-off run, core; row calsim_ramp below) and by
--41 to +24 LSB over the 30 draws at ff_hot (runs/enable-delay.txt).
+ff_hot (`make enable`, runs/enable-delay.txt, core). An earlier en ends on a wrong code, because
+the first decision comes before the reference stage and the normalizing loop have settled (same
+record): en 60 us after the supply gives codes 31, 31 and 15 at tt, ss_cold and ff_hot where the
+search gives 36, 38 and 32, and leaves 29 of the 30 ff_hot draws more than 1 LSB off (up to
+-23 LSB); en 100 us after it ends within 1 LSB at the three corners but leaves 10 of the 30 ff_hot
+draws more than 1 LSB off (up to -18 LSB). Do not raise en with the supply: the first decision
+then comes 70 us after the ramp, and the final code is off by 10 to 13 LSB at the corners (calsim
+bench of the sign-off run, core; row calsim_ramp below) and by -41 to +24 LSB over the 30 draws at
+ff_hot (runs/enable-delay.txt).
 
 The input stage has no start-up aid: the detector that rules out the reference stage's pair-off
 state has no counterpart there. Powered up in light, the input stage can stay stuck with its pair
@@ -146,8 +149,8 @@ The project's own rows, from the same run:
 
 Not met: the calibration with en raised together with the supply (row calsim_ramp, out of reach
 after four recorded attempts); the calibration with en 60 us after the supply, at every corner, or
-100 us after it, on mismatch draws at ff_hot (Enable timing above; en 160 us after it calibrates
-right); and power-up in light, which can leave the input stage stuck (Enable timing above, design
+100 us after it, on 10 of 30 draws at ff_hot (Enable timing above, runs/enable-delay.txt; en 160 us
+after it calibrates right); and power-up in light, which can leave the input stage stuck (Enable timing above, design
 review E1). signoff/pending lists each.
 Of the project's own rows, the final trim code misses by one draw of 90 since the draws carry the
 kit's binned weak-inversion nfet term: ss_cold draw 22 calibrates on code 63, the end of the range,

@@ -382,6 +382,13 @@ startup and the late-enable half of calsim_ramp.
   comes at 70 us, before the reference stage has settled to 1 LSB (about 0.17 mV on g5ref) at
   any corner. That case stays unmet (fourth attempt on calsim_ramp); en must wait for the
   channel to settle (doc/datasheet.md, Enable timing).
+- The datasheet's enable rule, en 60 us after vdd at 90 %, calibrated wrong. The calsim bench had
+  run its 60 us case from the settled operating point and its ramp cases without mismatch, so no
+  run tried the rule on a ramp. Cause: the logic decides its first bit 61 us after en, before the
+  reference stage and the normalizing loop have settled. With en 60 us late the codes are 31, 31
+  and 15 (search 36, 38, 32); with 100 us the corners hold but 10 of 30 ff_hot draws end more
+  than 1 LSB off, up to -18 LSB. Fix: the datasheet asks 160 us, which ends on the search's code at
+  the three corners and on all 30 draws (`make enable`, runs/enable-delay.txt, core extracted).
 
 ## Leaf schematics drawn by topology
 
